@@ -1,0 +1,48 @@
+# pierelay build and sign-off
+
+CELLS := iref qc_core gamp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/pierelay.toml
+BENCH ?= function
+CORNER ?= tt
+
+.PHONY: all netlists test sim tb unit clean
+
+all: netlists
+	signoff sim $(CONFIG) function --corner tt
+
+netlists: $(NETLISTS)
+
+# the kit's xschemrc finds npn13G2 only with PDK set to ihp-sg13g2
+build/xschem/%.spice: xschem/%.sch xschem/coil.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		-o $(CURDIR)/build/xschem --tcl 'set undo_type memory' $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "$@: a device symbol was not found"; exit 1; }
+
+# the same netlist with its top subcircuit restored, for the cells' own decks
+build/xschem/%.sub.spice: build/xschem/%.spice
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*+/+/; s/^\*\*\.ends/.ends/' $< > $@
+
+# a cell's own deck, outside the sign-off: make tb CELL=iref
+tb: build/xschem/$(CELL).sub.spice
+	@mkdir -p build/tb/$(CELL)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/tb/$(CELL)/
+	cd build/tb/$(CELL) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/xschem/tb/$(CELL)_tb.sp
+
+unit:
+	python3 -m pytest -q tests
+
+test: netlists unit
+	signoff run $(CONFIG) | tee build/signoff.log
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build spec
