@@ -39,7 +39,7 @@ test: netlists unit
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
