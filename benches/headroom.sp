@@ -39,6 +39,7 @@ foreach step 1 2 3 4 5 6
   else
     set lo = $pin
   end
+  destroy all
 end
 
 * the 1-dB drive, with every node and the cascodes' collector currents saved

@@ -88,6 +88,7 @@ foreach step 1 2 3
       set least_b = "$&leak_b"
       set found_b = $code
     end
+    destroy all
   end
   foreach bit $bits
     alter v$trim{a}$bit dc = 1.5 * (floor($found_a / 2 ^ $bit) % 2)

@@ -70,6 +70,7 @@ foreach step 1 2 3
       set least = "$&leak"
       set found = $code
     end
+    destroy all
   end
   foreach bit $bits
     alter v$trim{a}$bit dc = 1.5 * (floor($found / 2 ^ $bit) % 2)

@@ -53,6 +53,7 @@ foreach step 1 2 3 4 5 6
         set least = "$&leak"
         set found = $code
       end
+      destroy all
     end
   end
   foreach bit $bits

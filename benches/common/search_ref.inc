@@ -23,6 +23,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     set ref_err = "$&err"
     set trim_code = $code
   end
+  destroy all
 end
 
 option temp=$tcorner
