@@ -7,7 +7,7 @@ CONFIG := signoff/pierelay.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlists test sim tb unit clean
+.PHONY: all netlists test sim tb unit plots clean
 
 all: netlists
 	signoff sim $(CONFIG) function --corner tt
@@ -43,6 +43,13 @@ test: netlists unit
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the datasheet's S-parameter plot, doc/sparam_tt.png
+plots: build/xschem/iref.sub.spice build/xschem/qc_core.sub.spice build/xschem/gamp.sub.spice
+	@mkdir -p build/plots
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/plots/
+	cd build/plots && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/doc/plots/sparam_wide.sp > sparam_wide.log
+	python3 doc/plots/plot_sparam.py build/plots/sparam_wide.txt doc/sparam_tt.png
 
 clean:
 	rm -rf build spec

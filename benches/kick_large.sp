@@ -1,4 +1,4 @@
-* kick_large: a kick that drives the transmit stages into compression, about 0.16 V at antenna B
+* kick_large: a kick that drives the transmit stages into compression, about 0.2 V at antenna B
 .include common/pierelay_fixture.inc
 vpa pa 0 dc 0 ac 0
 rpa pa ant_a 50

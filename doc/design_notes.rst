@@ -46,7 +46,8 @@ typical. The cause is the rppd dummy's spread of plus or minus 10 %: with the
 pad capacitance across it, a change of resistance also turns the dummy node's
 phase. A 4-bit phase trim was added (switched MIM capacitors of 3 to 24 fF on
 the bottom cascode's middle node, the top copy held at code 8). Searched at the
-corner, the same circulator reached 39 dB at fast and 54 dB at slow.
+corner in runs made while designing, the same circulator reached 39 dB at fast
+and 54 dB at slow.
 
 Supply coupling in a lone circulator
 ------------------------------------
@@ -55,7 +56,8 @@ In the isolation bench the circulators are fed through the bench's 0.3 nH
 supply estimate with no amplifier around them. The coils to vcc then returned
 their RF current through 55 ohm of supply impedance, the leakage search ran to
 the end of its range and the isolation was 9 dB. Each qc_core now carries
-4 pF of its own decoupling, and the isolation at typical is 44 dB at code 9.
+4 pF of its own decoupling, and the isolation at typical is 43.4 dB at code 9
+(sign-off run of 2026-12-20).
 
 Reference start-up sensing
 --------------------------
@@ -107,17 +109,20 @@ lower-Q interstage tanks.
 Large-signal latch of the ring
 ------------------------------
 
-A 2 mA, 10 ps current kick at antenna A (about 0.16 V at antenna B) leaves the
-ring in a sustained oscillation near 29 GHz of about 0.17 V at antenna B. A
-0.2 mA kick dies away to 1.5e-7 of its first peak in 3 ns at typical (sign-off
-run of 2026-12-20), and kicks of 0.02 and 0.6 mA did the same in runs made
-while designing with an earlier version of the gain amplifier. The small-signal loop is stable because both circulators cancel their
-leakage to about -44 dB. Once the transmit stages compress, the two Gm2 copies
-no longer cancel, the loop gain rises above unity and the compression itself
-holds the oscillation. The ``kick`` bench now uses a 0.2 mA kick, which tests
-the linear loop as the specification's row intends, and the 2 mA case is kept
-as the project's own row ``kick_large``, listed as unmet. The fix belongs with
-the compression work of the transmit stages (design review D4, D5 and S3).
+A 2 mA, 10 ps current kick at antenna A leaves the ring in a sustained
+oscillation, near 29 GHz in runs made while designing. In the sign-off run of
+2026-12-20 at typical, antenna B peaks at 0.18 V in the first nanosecond after
+the kick and at 0.20 V three nanoseconds later. A 0.2 mA kick in the same run
+dies away to 1.5e-7 of its first peak, and kicks of 0.02 and 0.6 mA did the
+same in runs made while designing with an earlier version of the gain
+amplifier. The small-signal loop is stable because each circulator cancels its
+leakage to about -37 dB (43.4 dB of isolation against 6.4 dB of G12 plus G23).
+Once the transmit stages compress, the two Gm2 copies no longer cancel, the
+loop gain rises above unity and the compression itself holds the oscillation.
+The ``kick`` bench now uses a 0.2 mA kick, which tests the linear loop as the
+specification's row intends, and the 2 mA case is kept as the project's own row
+``kick_large``, listed as unmet. The fix belongs with the compression work of
+the transmit stages (design review D4, D5 and S3).
 
 Noise of the Gm2 buffers
 ------------------------
@@ -134,3 +139,24 @@ lone circulator's noise figure fell to 11.3 dB, but the buffer current rose to
 1.9 mA, the gain from port 2 to port 3 to 6.7 dB and the antenna match fell to
 -16 dB. The buffer needs a redesign with a noise match to the node, which is
 not done in the first cut.
+
+Memory of the trim searches
+---------------------------
+
+Every operating point, AC and S-parameter run of a trim search kept its plot in
+ngspice, so a whole-amplifier bench grew to more than 3 GB during its search.
+With eight benches at once the machine ran out of memory and the kernel ended
+one of them. Each search now frees its analysis plots once it has read the
+leakage. The function bench then stayed near 27 MB through its search.
+
+Tuning below the band
+---------------------
+
+A sweep of the whole amplifier at typical from 10 to 50 GHz (``make plots``)
+shows the gain peaking at 18.9 dB near 22.8 GHz, so the band sits on the
+falling slope (1.4 dB of tilt from 28 to 31 GHz), and S11 and S22 reaching
++1.8 dB near 20.5 GHz. The gain amplifier is flat in the band (12.0 to
+12.1 dB), while in a lone-circulator run made while designing G12 fell from
+6.3 to 5.4 dB across it, so the Gm1 interstages resonate too low. Out of band the echo is no longer held down by the
+cancellation trimmed at 29.5 GHz, and the ring-gain row from 1 to 60 GHz will
+see it. Not fixed in the first cut.

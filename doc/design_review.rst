@@ -64,7 +64,7 @@ row runs in CI and is listed in ``signoff/pending`` until it is met.
        no figure when the current is more than 5 % from its target or a code
        sits at the end of its range short of its target.
      - Faults ``no_startup`` (fails startup) and ``dead_reference`` (fails
-       isolation_mid). Caught.
+       isolation_mid). Both caught in the sign-off run.
    * - D7
      - The noise budget left out the transmit chain's noise leaking through the
        circulator, (F_rev - 1) G |S31|^2 / G23.
@@ -86,8 +86,9 @@ row runs in CI and is listed in ``signoff/pending`` until it is met.
      - blocker
      - A 4-bit phase trim (switched MIM capacitors on the bottom cascode's
        middle node, the top copy held at the middle code) searched together
-       with the amplitude trim. The same circulator then reached 39 dB at fast
-       and 54 dB at slow in a search at the corner.
+       with the amplitude trim. In runs made while designing, the same
+       circulator then reached 39 dB at fast and 54 dB at slow in a search at
+       the corner.
      - ``isolation`` and ``sparam`` at every corner. S11 and S22 in the
        mismatch samples are not run yet and are listed. Partly fixed.
    * - S2

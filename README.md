@@ -41,41 +41,39 @@ and the reference current, and prints no figure when the current is more than
 ## Results
 
 All figures come from transistor-level simulation of the schematics (no
-layout is extracted yet) in run R1, `make test` on 2026-12-20. Lines marked R2
-come from `make tb CELL=gamp` on the same day, and those marked R3 from
-`make sim` of one bench at one corner after R1: in R1 the sparam bench failed
-to converge at slow (a floating port of its lone circulator, since mended), so
-its slow figures are from R3. The model rows wait for the cascade model. "met" and "open"
-refer to the specification's limit; an open row stands in `signoff/pending`.
+layout is extracted yet) in run R1, `.ci/run` (which calls `make test`) on a
+clean clone on 2026-12-20. Lines marked R2 come from `make tb CELL=gamp` on the
+same day. The model rows wait for the cascade model. "met" and "open" refer to
+the specification's limit; an open row stands in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
 | function_tt, tone gain | at least 15 dB | 16.8 dB | | | transistors, R1 | met |
-| function, tone gain | at least 15 dB | 16.8 dB | 10.9 dB | 8.2 dB | transistors, R1 | open |
-| s21_forward, least 28 to 31 GHz | at least 15 dB | 16.4 dB | 10.0 dB | 20.4 dB | transistors, R1 (slow: R3) | open |
-| s21_reverse | at least 15 dB | 16.4 dB | 10.0 dB | 20.4 dB | transistors, R1 (slow: R3) | open |
-| s11, worst in band | at most -7 dB | -17.7 dB | -12.0 dB | +12.2 dB | transistors, R1 (slow: R3) | open |
-| s22, worst in band | at most -7 dB | -17.7 dB | -12.0 dB | +12.2 dB | transistors, R1 (slow: R3) | open |
-| flatness (stretch) | at most 1 dB | 1.41 dB | 1.97 dB | 2.31 dB | transistors, R1 (slow: R3) | not met |
+| function, tone gain | at least 15 dB | 16.8 dB | 11.0 dB | 8.2 dB | transistors, R1 | open |
+| s21_forward, least 28 to 31 GHz | at least 15 dB | 16.4 dB | 10.0 dB | 20.9 dB | transistors, R1 | open |
+| s21_reverse | at least 15 dB | 16.4 dB | 10.0 dB | 20.9 dB | transistors, R1 | open |
+| s11, worst in band | at most -7 dB | -17.7 dB | -12.0 dB | -4.6 dB | transistors, R1 | open |
+| s22, worst in band | at most -7 dB | -17.7 dB | -12.0 dB | -4.6 dB | transistors, R1 | open |
+| flatness (stretch) | at most 1 dB | 1.41 dB | 1.97 dB | 1.05 dB | transistors, R1 | not met |
 | isolation_mid, 29.5 GHz | at least 25 dB | 43.4 dB | | | transistors, R1 | met |
 | isolation_band, least in band | at least 18 dB | 39.2 dB | 37.6 dB | 38.4 dB | transistors, R1 | met |
-| isolation_mismatch, 20 samples | at least 18 dB | 7 of 20 print a figure | | | transistors, R1 | open |
+| isolation_mismatch, 20 samples | at least 18 dB | 7 of 20 print a figure, 36.3 to 42.4 dB | | | transistors, R1 | open |
 | ring_gain | at most -6 dB | | | | model, not built | open |
 | kick, decay ratio | at most 0.1 | 1.5e-7 | 4.1e-7 | 2.6e-7 | transistors, R1 | met |
-| kick_large (project's own row) | at most 0.1 | 1.11 | | | transistors, R1 | open |
+| kick_large (project's own row) | at most 0.1 | 1.12 | | | transistors, R1 | open |
 | stability, least mu 1 to 60 GHz | at least 1 | 1.061 | 1.061 | 1.061 | transistors, R1 | met |
 | startup, settling after 95 % supply | at most 5 us | 1.49 us | 1.57 us | 1.42 us | transistors, R1 | met |
 | nf_forward, 29.5 GHz | at most 9 dB | 18.2 dB | 20.3 dB | 16.6 dB | transistors, R1 | open |
 | nf_reverse | at most 9 dB | 18.2 dB | 20.3 dB | 16.6 dB | transistors, R1 | open |
 | op1db | at least -3 dBm at slow | | | | model, not built | open |
-| output 1-dB point (no row) | | -8.5 dBm | -11.4 dBm at -20 C | -19.0 dBm at -20 C, -16.7 dBm at 85 C | transistors, R1 | |
-| vce_peak, at the 1-dB drive | at most 1.6 V at fast | | | 1.435 V at -20 C, 1.591 V at 85 C | transistors, R1 | met |
+| output 1-dB point, headroom bench (no row) | | not run | -11.3 dBm at -20 C | -19.0 dBm at -20 C, -18.5 dBm at 85 C | transistors, R1 | |
+| vce_peak, at the 1-dB drive | at most 1.6 V at fast | | | 1.435 V at -20 C, 1.495 V at 85 C | transistors, R1 | met |
 | saturation, Gm2 lower devices | at most 0.4 V at slow -20 C | | 0.418 V | | transistors, R1 | open |
 | supply_power, idle | at most 120 mW | 98.4 mW | | | transistors, R1 | met |
 | model_agreement | at most 1.0 dB | | | | model, not built | open |
 
-The tt output 1-dB point comes from the same headroom bench run by hand at
-typical while designing; the sign-off runs it only at the corners of its rows.
+The headroom bench runs only at the corners and temperatures of its rows, so
+it gives no typical figure.
 
 Block gains at 29.5 GHz against the budget (typical):
 
@@ -90,6 +88,14 @@ The gain amplifier holds its gain within 0.5 dB over the corners, but the
 circulator's Gm1 and Gm2 gains spread by 7 dB and 3.7 dB, which takes the whole
 amplifier out of its window at both extremes. That spread, the Gm2 buffers'
 noise and the large-signal latch are the main open items of this cut.
+
+![S-parameters at typical](doc/sparam_tt.png)
+
+The plot is generated by `make plots` (`doc/plots/sparam_wide.sp` and
+`doc/plots/plot_sparam.py`) from the transistor schematics at typical, after
+the same trim searches as the benches. The gain peaks near 22.8 GHz, below the
+band, and S11 and S22 rise to +1.8 dB near 20.5 GHz, where the cancellation
+trimmed at 29.5 GHz no longer holds (design notes, "Tuning below the band").
 
 ## Ports
 
@@ -126,7 +132,8 @@ failure stands in `signoff/pending`, the list of what is not met or not built.
 `.ci/run`, which installs what it uses and calls `make test`.
 
 The Python code in `measure/` (a raw-file reader and the headroom bench's
-post-processing, with tests in `tests/`) needs numpy and pytest.
+post-processing, with tests in `tests/`) needs numpy and pytest, and `make plots`
+needs matplotlib.
 
 ## Documents
 
