@@ -160,3 +160,41 @@ falling slope (1.4 dB of tilt from 28 to 31 GHz), and S11 and S22 reaching
 6.3 to 5.4 dB across it, so the Gm1 interstages resonate too low. Out of band the echo is no longer held down by the
 cancellation trimmed at 29.5 GHz, and the ring-gain row from 1 to 60 GHz will
 see it. Not fixed in the first cut.
+
+Gain amplifier bias headroom
+----------------------------
+
+Mirroring every stage straight from the bias diode left at most 0.05 V across
+the stage emitters, so a collector-emitter voltage passed 1.6 V at the fast
+corner once the output swung. The bias now goes through two unit copies of the
+bias diode, a 1:4 PMOS mirror and a two-unit replica, which leave room for an
+emitter drop in every stage. The first PMOS mirror (4 by 1 um units) left
+saturation at the slow corner with the currents 25 % low; the units are now
+40 by 0.3 um.
+
+Gain amplifier output stability
+-------------------------------
+
+A plain tanked output stage gave an S22 above 0 dB and a mu of 0.87, because
+the collector-base capacitance fed back into an inductive base source. A
+resistor and capacitor from the output collector to its base, with resistive
+loading of the interstage tanks, brought mu above 1 at every corner.
+
+Gain amplifier gain spread
+--------------------------
+
+The first cut of the gain amplifier spread by 7 dB from slow to fast, set by the
+intrinsic emitter resistance of single-unit devices. Four-, four- and
+eight-unit devices with rppd degeneration, and a base resistor in the replica
+that raises the stage currents when beta falls, hold it within 0.5 dB of
+12 dB at tt, slow and fast (``make tb CELL=gamp``).
+
+Gain amplifier with an inductive input
+--------------------------------------
+
+A later revision of the gain amplifier replaced the 43 ohm resistive input
+termination by an inductively degenerated input, which brought the cell's own
+noise figure to 6.4 dB at typical. Placed in the whole amplifier it lowered the
+typical tone gain to 9.6 dB (``make sim BENCH=function CORNER=tt``), so the
+resistive-input version stays in this cut and the noise work of the whole
+amplifier takes the input up again.
