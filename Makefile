@@ -7,7 +7,7 @@ CONFIG := signoff/pierelay.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlists test sim tb unit plots clean
+.PHONY: all netlists test sim tb unit plots crossings clean
 
 all: netlists
 	signoff sim $(CONFIG) function --corner tt
@@ -43,6 +43,18 @@ test: netlists unit
 
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI: make -j4 crossings
+# one bench a job, because a bench's run folder is emptied by each of its runs
+CROSSINGS := slow_cold fast_hot_low slow_bcs_passives fast_wcs_passives
+CROSS_BENCHES := startup isolation stability function
+
+crossings: $(CROSS_BENCHES:%=build/crossings/%.log)
+	@grep -h -E '^(startup|isolation|stability|function) [a-z_]+: ' $^ | tee build/crossings/summary.txt
+
+build/crossings/%.log: $(NETLISTS)
+	@mkdir -p build/crossings
+	for corner in $(CROSSINGS); do signoff sim benches/crossings.toml $* --corner $$corner || exit 1; done > $@ 2>&1
 
 # the datasheet's S-parameter plot, doc/sparam_tt.png
 plots: build/xschem/iref.sub.spice build/xschem/qc_core.sub.spice build/xschem/gamp.sub.spice

@@ -8,11 +8,11 @@ vpb pb 0 dc 0 ac 0 sin(0 6.325m 28.5G)
 rpb pb ant_b 50
 
 .include common/search_ref.inc
-.include common/search_echo.inc
+.include common/search_trims.inc
 
 .control
 save v(ant_a) v(ant_b)
-tran 0.5p 3n 1n 0.5p
+tran 1p 3n 1n 1p
 linearize v(ant_a) v(ant_b)
 
 * two whole periods of the 1 GHz spacing, so each tone falls on its own bin

@@ -1,4 +1,4 @@
-* isolation: qcirc_a and qcirc_b alone with 50 ohm ports, biased by iref
+* isolation: qcirc_a and qcirc_b alone with 50 ohm ports, biased by iref, and their antenna ports' own reflection
 .include ../spice/qcirc.spice
 vsup vs 0 {vdd}
 lsup vs vsl 0.3n
@@ -12,19 +12,25 @@ vca1 ctrim_a1 0 0
 vca2 ctrim_a2 0 0
 vca3 ctrim_a3 0 0
 vca4 ctrim_a4 0 0
+vca5 ctrim_a5 0 0
+vqa0 ptrim_a0 0 0
+vqa1 ptrim_a1 0 0
+vqa2 ptrim_a2 0 0
+vqa3 ptrim_a3 0 0
+vqa4 ptrim_a4 0 0
+vqa5 ptrim_a5 0 0
 vcb0 ctrim_b0 0 0
 vcb1 ctrim_b1 0 0
 vcb2 ctrim_b2 0 0
 vcb3 ctrim_b3 0 0
 vcb4 ctrim_b4 0 0
-vqa0 ptrim_a0 0 0
-vqa1 ptrim_a1 0 0
-vqa2 ptrim_a2 0 0
-vqa3 ptrim_a3 0 0
+vcb5 ctrim_b5 0 0
 vqb0 ptrim_b0 0 0
 vqb1 ptrim_b1 0 0
 vqb2 ptrim_b2 0 0
 vqb3 ptrim_b3 0 0
+vqb4 ptrim_b4 0 0
+vqb5 ptrim_b5 0 0
 btemp tk 0 v=temper
 
 * the gain amplifiers' bias inputs, about 1 V at 50 uA
@@ -32,8 +38,8 @@ xref vcc 0 trim0 trim1 trim2 trim3 ib_qa ib_qb ib_gf ib_gr iref
 rgf ib_gf 0 20k
 rgr ib_gr 0 20k
 
-xqa a1 a2 a3 vcc 0 ib_qa ctrim_a0 ctrim_a1 ctrim_a2 ctrim_a3 ctrim_a4 ptrim_a0 ptrim_a1 ptrim_a2 ptrim_a3 qcirc
-xqb b1 b2 b3 vcc 0 ib_qb ctrim_b0 ctrim_b1 ctrim_b2 ctrim_b3 ctrim_b4 ptrim_b0 ptrim_b1 ptrim_b2 ptrim_b3 qcirc
+xqa a1 a2 a3 vcc 0 ib_qa ctrim_a0 ctrim_a1 ctrim_a2 ctrim_a3 ctrim_a4 ctrim_a5 ptrim_a0 ptrim_a1 ptrim_a2 ptrim_a3 ptrim_a4 ptrim_a5 qcirc
+xqb b1 b2 b3 vcc 0 ib_qb ctrim_b0 ctrim_b1 ctrim_b2 ctrim_b3 ctrim_b4 ctrim_b5 ptrim_b0 ptrim_b1 ptrim_b2 ptrim_b3 ptrim_b4 ptrim_b5 qcirc
 ca3 a3 a3t 2p
 cb3 b3 b3t 2p
 vpa1 a1 0 dc 0 ac 0 portnum 1 z0 50
@@ -45,80 +51,15 @@ vpb3 b3t 0 dc 0 ac 0 portnum 6 z0 50
 
 .control
 set refprobe = "@q.xqa.xcore.xqbias.qnpn13g2[ic]"
+set two_sides = 1
+set leak_sp = 1
+set leak_a = s_3_1
+set leak_b = s_6_4
 .endc
 .include common/search_ref.inc
+.include common/search_trims.inc
 
-* each circulator's trims searched on its own S31 at 29.5 GHz, at 27 C and 1.5 V, then held
-* amplitude trim at the middle phase code, then phase trim, then amplitude trim again
 .control
-option temp=27
-alter vsup dc = 1.5
-foreach bit 0 1 2 3
-  alter vtr$bit dc = 1.5 * (floor($trim_code / 2 ^ $bit) % 2)
-  alter vqa$bit dc = 1.5 * (floor(8 / 2 ^ $bit) % 2)
-  alter vqb$bit dc = 1.5 * (floor(8 / 2 ^ $bit) % 2)
-end
-set code_qa = 8
-set code_qb = 8
-foreach step 1 2 3
-  if $step = 2
-    set trim = q
-    set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-    set bits = ( 0 1 2 3 )
-  else
-    set trim = c
-    set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
-    set bits = ( 0 1 2 3 4 )
-  end
-  set least_a = 1e9
-  set least_b = 1e9
-  foreach code $codes
-    foreach bit $bits
-      alter v$trim{a}$bit dc = 1.5 * (floor($code / 2 ^ $bit) % 2)
-      alter v$trim{b}$bit dc = 1.5 * (floor($code / 2 ^ $bit) % 2)
-    end
-    sp lin 1 29.5G 29.5G 0
-    let leak_a = mag(s_3_1)
-    let leak_b = mag(s_6_4)
-    if leak_a < $least_a
-      set least_a = "$&leak_a"
-      set found_a = $code
-    end
-    if leak_b < $least_b
-      set least_b = "$&leak_b"
-      set found_b = $code
-    end
-    destroy all
-  end
-  foreach bit $bits
-    alter v$trim{a}$bit dc = 1.5 * (floor($found_a / 2 ^ $bit) % 2)
-    alter v$trim{b}$bit dc = 1.5 * (floor($found_b / 2 ^ $bit) % 2)
-  end
-  set code_$trim{a} = $found_a
-  set code_$trim{b} = $found_b
-end
-
-option temp=$tcorner
-alter vsup dc = $vddv
-foreach bit 0 1 2 3
-  alter vtr$bit dc = $vddv * (floor($trim_code / 2 ^ $bit) % 2)
-  alter vqa$bit dc = $vddv * (floor($code_qa / 2 ^ $bit) % 2)
-  alter vqb$bit dc = $vddv * (floor($code_qb / 2 ^ $bit) % 2)
-end
-foreach bit 0 1 2 3 4
-  alter vca$bit dc = $vddv * (floor($code_ca / 2 ^ $bit) % 2)
-  alter vcb$bit dc = $vddv * (floor($code_cb / 2 ^ $bit) % 2)
-end
-echo "ctrim_a_code = $code_ca"
-echo "ctrim_b_code = $code_cb"
-echo "ptrim_a_code = $code_qa"
-echo "ptrim_b_code = $code_qb"
-set trim_ok = $ref_ok
-if $code_ca = 0 | $code_ca = 31 | $code_cb = 0 | $code_cb = 31 | $code_qa = 0 | $code_qa = 15 | $code_qb = 0 | $code_qb = 15
-  set trim_ok = 0
-  echo "cancellation trim at the end of its range: no figures"
-end
-
 sp lin 31 28G 31G 0
 let iso_a = -db(s_3_1)
 let iso_b = -db(s_6_4)
@@ -141,7 +82,11 @@ if $trim_ok
   if vecmin(iso_b) < vecmin(iso_a)
     let iso_min_db = vecmin(iso_b)
   end
-  print iso_mid_db iso_min_db
+  let lone_s22_max_db = vecmax(s22_a)
+  if vecmax(db(s_5_5)) > vecmax(s22_a)
+    let lone_s22_max_db = vecmax(db(s_5_5))
+  end
+  print iso_mid_db iso_min_db lone_s22_max_db
 end
 .endc
 .end

@@ -10,6 +10,6 @@ rpb pb ant_b 50
 ikick 0 ant_a pulse(0 0.2m 0.2n 5p 5p 10p 10n 1)
 
 .include common/search_ref.inc
-.include common/search_echo.inc
+.include common/search_trims.inc
 .include common/kick_response.inc
 .end

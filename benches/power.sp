@@ -6,7 +6,7 @@ vpb pb 0 dc 0 ac 0
 rpb pb ant_b 50
 
 .include common/search_ref.inc
-.include common/search_echo.inc
+.include common/search_trims.inc
 
 .control
 save i(vsup)

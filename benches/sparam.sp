@@ -1,21 +1,10 @@
-* sparam: whole amplifier between 50 ohm antenna ports, and a lone circulator's antenna port
+* sparam: whole amplifier between 50 ohm antenna ports
 .include common/pierelay_fixture.inc
 vpa ant_a 0 dc 0 ac 0 portnum 1 z0 50
 vpb ant_b 0 dc 0 ac 0 portnum 2 z0 50
 
-* lone qcirc with its own reference, port 1 and port 3 at 50 ohm
-xlref vcc 0 trim0 trim1 trim2 trim3 lib_q lib_1 lib_2 lib_3 iref
-rlib1 lib_1 0 20k
-rlib2 lib_2 0 20k
-rlib3 lib_3 0 20k
-xlone lp1 ant_l lp3 vcc 0 lib_q ctrim_a0 ctrim_a1 ctrim_a2 ctrim_a3 ctrim_a4 ptrim_a0 ptrim_a1 ptrim_a2 ptrim_a3 qcirc
-rlp1 lp1 0 50
-clp3 lp3 lp3t 2p
-rlp3 lp3t 0 50
-vpl ant_l 0 dc 0 ac 0 portnum 3 z0 50
-
 .include common/search_ref.inc
-.include common/search_echo.inc
+.include common/search_trims.inc
 
 .control
 sp lin 31 28G 31G 0
@@ -23,7 +12,6 @@ let s21 = db(s_2_1)
 let s12 = db(s_1_2)
 let s11 = db(s_1_1)
 let s22 = db(s_2_2)
-let lone = db(s_3_3)
 let s21_lo = s21[0]
 let s21_mid = s21[15]
 let s21_hi = s21[30]
@@ -43,8 +31,7 @@ if $trim_ok
   if flat_rev > flat_fwd
     let flatness_db = flat_rev
   end
-  let lone_s22_max_db = vecmax(lone)
-  print s21_fwd_min_db s21_rev_min_db s11_max_db s22_max_db flatness_db lone_s22_max_db
+  print s21_fwd_min_db s21_rev_min_db s11_max_db s22_max_db flatness_db
 end
 .endc
 .end

@@ -13,7 +13,7 @@ set settled = 1
 foreach ramp 10e-9 10e-6
   alter @vsup[pwl] = [ 0 0 $ramp $vddv ]
   save @q.xdut.xgf.xqbias.qnpn13g2[ic]
-  tran 2n 20u 0 2n
+  tran 5n 20u 0 5n
   let iref_t = @q.xdut.xgf.xqbias.qnpn13g2[ic]
   let final = iref_t[length(iref_t) - 1]
   if final < 0.5 * $iref_target

@@ -198,3 +198,384 @@ noise figure to 6.4 dB at typical. Placed in the whole amplifier it lowered the
 typical tone gain to 9.6 dB (``make sim BENCH=function CORNER=tt``), so the
 resistive-input version stays in this cut and the noise work of the whole
 amplifier takes the input up again.
+
+Bias of the merged circulator core
+----------------------------------
+
+The transmit and receive halves of qc_core were first designed apart, each on
+its own 50 uA reference input. When they were merged onto one ``ib`` pin, the
+receive replicas hung on the transmit master mirror, whose 700 kohm resistor
+raises every mirrored current when beta falls. The receive currents rose with
+it and the whole amplifier drew 155 mW at typical. The receive half now keeps
+a plain diode (``XQbias``) on ``ib``, and the transmit half takes its own
+50 uA copy into ``ibt`` through ``XQtf`` and a PMOS mirror, so each half keeps
+the bias tracking that it was designed with.
+
+Port 3 loaded to a Q of 6
+-------------------------
+
+The first gain amplifier of this revision was designed against 100 fF at
+port 3. In the assembled circulator port 3 carries the collectors of the 32
+upper cascode units and the 59 GHz trap, about 265 fF with 1.08 kohm at
+typical, and the amplifier's 205 ohm input then left the node at a loaded Q
+near 6. The forward gain came out narrow, with a least S21 of 4.3 dB in band at
+typical. The gain amplifier's first stage is now a shunt-feedback stage of six
+units whose input real part (about 55 ohm at the node) comes from its own
+feedback, and the port 3 coil was lowered from 100 to 86 pH. The node's Q is
+about 3 at every corner in the cell's own harness. Stage 2 was then retuned
+(emitter coil 758 to 470 pH, collector coil 972 to 850 pH, stage 1 collector
+coil 1016 to 950 pH) to bring the band back to its centre and the gain up by
+about 3.5 dB.
+
+Second harmonic at port 3
+-------------------------
+
+The antenna and dummy nodes swing in antiphase, so the two Gm2 copies cancel
+the transmit fundamental at port 3 but add their second harmonics in phase.
+Without a trap a receive-branch harness put several mV of 59 GHz on port 3 at
+the transmit swing, against the project's 1.5 mV row. A series trap (60 pH and
+121 fF to ground, resonant at 59 GHz) now sits on port 3 in every circulator.
+Its loss shows in the noise breakdown under "port 3 coil and trap".
+
+Amplitude trim range in the mismatch samples
+--------------------------------------------
+
+With the antenna copy's dump held at code 32 of a string with 2.8 mV steps,
+the dump took 6 % of the antenna copy's cascode current, and the dummy copy
+could rise by only about 6 % above the antenna copy. In the isolation bench's
+mismatch samples one sample ran its amplitude code to 63 with the leakage
+still falling. The steps are now 2.4 mV (segments of 47 ohm a unit weight), so
+the held code takes 10 % and the dummy copy can trim about 10 % up and 60 %
+down. In the isolation bench at typical (``make sim BENCH=isolation
+CORNER=tt`` of 2026-12-21) the 20 samples ended at amplitude codes 25 to 40,
+and every sample printed its isolation.
+
+A save command in the headroom bench
+------------------------------------
+
+The headroom bench reads the collector current of every biased HBT. Once a
+``save`` of any vector appears in a deck, ngspice keeps only the saved vectors
+from the first operating point on, so the trim searches lost the node voltages
+that they read. The bench now sets ``.option savecurrents`` and its first
+control block saves everything. The other benches carry no ``save``.
+
+Trim search by a local model
+----------------------------
+
+A coordinate search over two 6-bit trims in each circulator took more than
+forty AC runs, and with the leakage taken as the largest of 28, 29.5 and
+31 GHz it could stop on a ridge. The search now measures the leakage at the
+centre codes and one step of each trim, fits a linear model of the complex
+leakage at the three frequencies, takes the model's best code on the whole
+grid, and repeats from there at most three times before a polish over the four
+neighbours. It needs 14 to 16 AC runs a circulator.
+
+Noise of the upper cascode devices
+----------------------------------
+
+In the noise bench at typical, with a 140 pH middle-node coil (``make sim
+BENCH=noise CORNER=tt`` of 2026-12-21), the upper cascode devices of the receiving
+circulator give the largest single share of the noise factor (13 of 41), more
+than the lower devices (5.3) or the buffers (1.6). Their noise voltage drives
+a current into port 3 through the middle node's capacitance, which the lower,
+upper and dump units load together. The middle-node coil resonates part of it.
+In quick noise runs of the assembled netlist outside the sign-off (fixed trim
+codes, typical), the forward noise figure was 16.3 dB with 140 pH, 15.7 dB with
+80 to 100 pH, and rose again to 19.6 dB at 45 pH. The coil is now 90 pH.
+
+Upper cascode bases on the supply
+---------------------------------
+
+The receive branch's upper cascode devices first had their bases on vcc. The
+stability bench feeds vcc through 0.3 nH, and that inductance in the bases of
+the common-base devices gave the lone circulator, from port 2 to port 3, a
+least mu of 0.9925 at 16 GHz at the fast corner (1.004 at 15 GHz at typical)
+in the sign-off run of 2026-12-21 that preceded the fix. In quick runs of the
+lone circulator outside the sign-off, more decoupling on vcc only moved the
+dip, and a damping resistor in series with the decoupling made it worse. The
+bases now sit on their own node behind a small rppd from vcc with a local
+capacitor to ground, and the least mu of the branch is the passive value near
+1 GHz (``make sim BENCH=stability CORNER=fast``: 1.017, set by the gain
+amplifier at 60 GHz). With 2 pF the whole amplifier lost about 1 dB of gain
+(S21 at typical 15.0 dB least in band in the sign-off run that followed),
+because the capacitor's impedance stays in the common-base devices' bases. The
+capacitor is now 8 pF, which in quick runs of the assembled netlist restored
+all but 0.2 dB of that gain and kept the branch's least mu at the passive
+value.
+
+Phase trim range in the whole amplifier
+---------------------------------------
+
+In the sign-off run of 2026-12-21, mismatch sample 7 of the S-parameter bench
+ended its phase search for circulator A at code 0, so the bench printed no S11
+or S22 for it. The isolation bench's search on the same sample stopped at
+code 1. The phase codes of the 40 circulators spread over 1 to 50 with a
+spread of about 12 codes, so the middle code left about 2.7 spreads on either
+side. The MIM capacitors of both phase banks and their switches were scaled by
+1.3, so the steps are about 2.4 fF and the range covers about 3.5 spreads.
+
+Transmit and node path current budget
+-------------------------------------
+
+Every device on the transmit path and on the antenna and dummy node paths is
+sized so that its peak signal current stays below 0.7 of its bias at slow
+85 C. The table gives each device's bias (its mean collector current, a unit
+instance's for the circulator and the whole device's for the gain amplifier)
+and its least collector current over the cycle, both at the forward 1-dB drive
+at slow 85 C (-17.8 dBm available, -4.9 dBm out), from the headroom bench's
+post-processing of the transmitting circulator (qcirc_b) and the forward gain
+amplifier in the sign-off run that the README's results table cites. The peak
+signal current is taken as the bias less the least current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Units
+     - Bias
+     - Least current
+     - Peak signal over bias
+   * - gamp stage 1 (xq1)
+     - 6 in one device
+     - 1.47 mA
+     - 0.75 mA
+     - 0.49
+   * - gamp stage 2 (xq2)
+     - 2 in one device
+     - 1.57 mA
+     - 0.84 mA
+     - 0.47
+   * - gamp stage 3 (xq3)
+     - 2 in one device
+     - 2.34 mA
+     - 1.07 mA
+     - 0.54
+   * - common-base device (xq1)
+     - 2
+     - 0.96 mA
+     - 0.41 mA
+     - 0.58
+   * - Gm1 input pair (xq3, xq4)
+     - 4 a side
+     - 0.48 mA
+     - 0.22 mA
+     - 0.54
+   * - output pair (xq5, xq6)
+     - 6 a side
+     - 1.69 mA
+     - 0.75 mA
+     - 0.56
+   * - Gm2 buffers (xqbt, xqbb)
+     - 8 each
+     - 0.27 mA
+     - 0.14 mA
+     - 0.49
+   * - cascode lower devices (xqlt, xqlb)
+     - 32 each
+     - 0.15 mA
+     - 0.060 mA
+     - 0.59
+   * - cascode upper devices (xqut, xqub)
+     - 16 each
+     - 0.26 mA
+     - 0.11 mA
+     - 0.59
+
+No device comes near cut-off at the 1-dB drive, so the compression comes from
+the stages' own curvature and not from clipping. At -3 dBm, 1.9 dB above that
+output, the same ratios would reach 0.6 to 0.75, which is why the 1-dB point is
+the row that gives way (see "Output 1-dB point, three attempts").
+
+Output 1-dB point, three attempts
+---------------------------------
+
+The plan's class A budget for -3 dBm at slow 85 C is 124 to 141 mW against the
+120 mW row. Three attempts were made on the design of the sign-off run of
+2026-12-21 (baseline: -6.46 dBm at slow 85 C, 109.9 mW at typical). Each was
+run in its own copy of the tree with ``make sim BENCH=headroom CORNER=slow``
+and ``make sim BENCH=power CORNER=tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - 1-dB point, slow 85 C
+     - Idle power, typical
+     - Outcome
+   * - 1, node real part raised
+     - Gm2 buffer base resistors from 95 to 190 ohm (and the buffer replica's
+       resistor with them)
+     - -5.04 dBm
+     - 109.9 mW
+     - Not taken. The gain rose with the node impedance, and S21 at typical
+       reached 18.3 to 19.3 dB, above the 18 dB window, with S11 at -7.2 dB.
+   * - 2, class AB output pair
+     - Output tail current source replaced by a resistor for 30 % less idle
+       current, the port 3 trap kept
+     - -9.57 dBm
+     - 100.1 mW
+     - Not taken. The pair's expansion did not make up for the lower idle
+       current.
+   * - 3, current moved to the stage that compresses first
+     - Gain amplifier first stage from 17 to 25 mirror units (about 0.86 to
+       1.3 mA at typical), the stage with the least current ratio (0.42) at
+       the 1-dB drive
+     - -4.86 dBm
+     - 111.1 mW
+     - Taken. S21 at typical rose from 15.5 to 16.3 dB least in band, the
+       flatness fell from 0.87 to 0.64 dB and the noise figure stayed at
+       15.6 dB.
+
+The row stays open at the figure of the design as built (README, results
+table). The remaining gap comes from the gain at slow, which is about 3 dB
+below typical, and from the 10 mW left under the power row.
+
+Noise figure, three attempts
+----------------------------
+
+The specification's 9 dB is far from the receive branch that the transmit
+swing allows. The Gm2 transconductance is held near 15 mS by the antenna
+node's swing, so the antenna's own noise reaches port 3 as the shot noise of
+about 0.24 mA, while the branch's own devices and the port 3 node add several
+times more. Each attempt is given with the run that measured it, at 29.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Noise figure, typical
+     - Run
+   * - 1
+     - Eight-unit buffers with inductive degeneration, cascodes of 32 lower
+       and 16 upper units, port 3 into the first revision of the gain
+       amplifier (200 ohm capacitive-feedback input)
+     - 16.5 dB
+     - ``make sim BENCH=noise CORNER=tt``, 2026-12-21, before the gain
+       amplifier's shunt-feedback input
+   * - 2
+     - Gain amplifier with a shunt-feedback first stage (a cold 55 ohm input)
+       and the wider amplitude trim
+     - 16.3 dB
+     - ``make sim BENCH=noise CORNER=tt``, 2026-12-21
+   * - 3
+     - Middle-node coil of the cascodes from 140 to 90 pH, which resonates
+       more of the node that couples the upper devices' noise into port 3
+     - 15.6 dB (slow 17.1 dB, fast 15.0 dB)
+     - sign-off run of 2026-12-21 before the stability fix
+
+The row stays open at the figures in the README's results table. The next
+steps would be fewer dump units on the middle node (the dump carries only the
+trim's share of the current but all of its capacitance) and a buffer with a
+noise match to the node instead of a base resistor, which the transmit swing
+makes hard (design review P1, P2).
+
+Gain window, three attempts
+---------------------------
+
+The gain window of 15.5 to 18 dB holds at typical and fast but not at slow,
+where the gain in band falls by 3 to 5 dB and tilts toward 28 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Least S21 in band, tt / slow / fast
+     - Run
+   * - 1
+     - Gain amplifier with its shunt-feedback input, port 3 coil 86 pH
+     - 12.0 dB at tt
+     - ``make sim BENCH=sparam CORNER=tt``, 2026-12-21
+   * - 2
+     - Stage 2 of the gain amplifier retuned (emitter coil 470 pH, collector
+       coil 850 pH, stage 1 collector coil 950 pH)
+     - 15.5 / 10.2 / 15.6 dB
+     - sign-off run of 2026-12-21 before the stability fix
+   * - 3
+     - Gain amplifier first stage at 25 mirror units
+     - 16.3 dB at tt
+     - ``make sim BENCH=sparam CORNER=tt`` in the attempt's copy of the tree
+
+In quick runs of the assembled netlist with the ring opened (the reverse gain
+amplifier's input moved off port 3), the slow corner's tilt comes mostly from
+the port 3 node, whose capacitance grows by about 14 % at slow, and from the
+gain amplifier, whose gain falls by about 1 dB at slow in its own harness. A
+76 pH port 3 coil cut the slow tilt from 5 to 2 dB but lowered the gain at
+every corner by about 2.3 dB, so it was not taken. The remedy that remains is
+the plan's: the circulator's stage currents tracking the HBT corner more
+strongly, so that the slow corner keeps its gain.
+
+Sign-off run time
+-----------------
+
+With the larger circulator (eight-unit buffers, 32 lower and 32 dump units a
+copy) a whole-amplifier time step costs about four times what it did in the
+first cut, and the first sign-off run of this revision took 36 minutes on
+8 cores with its start-up bench still stepping at 2 ns through 20 us. The
+benches were changed without changing what they judge. The start-up bench
+steps at most 5 ns (10 ns ended one run at slow in a time-step failure in the
+reference), the function, kick and headroom transients step at 1 ps, and the
+headroom bench finds the 1-dB drive by secant steps on the logarithm of the
+compression, stopping within 0.05 dB of 1 dB, instead of a seven-step
+bisection (two or three transients instead of eight). The lone circulator
+that gives the antenna port's own reflection (design review D1) moved from the
+S-parameter bench, where it made every step of the trim searches a third
+larger, into the isolation bench, which simulates two lone circulators anyway.
+The next sign-off run took 24.5 minutes.
+
+Receive noise by group
+----------------------
+
+The forward noise figure at 29.5 GHz of the design as built, split into
+groups with ``python3 -m measure.noise_groups`` from the noise bench's run
+folders of the sign-off run of 2026-12-21 that the README's results table
+cites. Each share is the group's output noise over that of the 50 ohm source,
+so the shares add up to the noise factor F. All groups but the gain amplifier,
+the transmitting circulator and "other" are devices of the receiving
+circulator (qcirc_a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Typical
+     - Slow
+   * - antenna (the source)
+     - 1.00
+     - 1.00
+   * - dummy rppd
+     - 1.05
+     - 1.16
+   * - top buffer with its resistors and coils
+     - 4.18
+     - 5.13
+   * - bottom buffer with its resistors and coils
+     - 4.22
+     - 4.84
+   * - cascodes, lower and upper, with their coils
+     - 15.79
+     - 26.16
+   * - dump devices, dump strings and phase switches
+     - 4.06
+     - 4.26
+   * - port 3 coil and trap
+     - 1.46
+     - 1.84
+   * - gain amplifier (gamp_f)
+     - 2.50
+     - 3.55
+   * - transmitting circulator (qcirc_b)
+     - 1.30
+     - 2.65
+   * - other (reference, reverse gain amplifier, bias)
+     - 2.13
+     - 3.40
+   * - F (noise figure)
+     - 37.7 (15.8 dB)
+     - 54.0 (17.3 dB)
+
+The cascodes dominate. At typical their upper devices give 7.5 and their
+lower devices 5.2 of the 15.8, and the buffers' 150 pH collector coils give
+2.4 of each buffer group's 4.2.

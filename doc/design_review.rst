@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. A second review of the plan added the cases S1 to S3.
-Each finding is listed with the bench, row or test that now covers it and its
-state after the first whole-amplifier cut. A state of "open" means the covering
-row runs in CI and is listed in ``signoff/pending`` until it is met.
+The first whole-amplifier cut was then measured and its misses traced (R1 to
+R7), and the plan revised for them was reviewed again (P1 to P5). Each finding
+is listed with the bench, row or test that now covers it and its state. The
+states of D1 to S3 are those after the first cut, and the states of R1 to P5
+those of the circuit closed over the corners. A state of "open" means the
+covering row runs in CI and is listed in ``signoff/pending`` until it is met.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +27,8 @@ row runs in CI and is listed in ``signoff/pending`` until it is met.
        antenna node is matched to -20 dB or better so that the echo may reach
        -10 dB.
      - ``sparam`` rows s11 and s22 at every corner, with the lone circulator's
-       antenna reflection printed beside them. Open.
+       antenna reflection printed by the ``isolation`` bench (lone_s22_max_db).
+       Met at every corner; on the mismatch samples see P3.
    * - D2
      - A fixed rppd dummy (45 ohm at the bcs corner) against the fixed 50 ohm
        antenna leaves -23 dB of residue, 15 dB of isolation and -5 dB of ring
@@ -67,7 +71,7 @@ row runs in CI and is listed in ``signoff/pending`` until it is met.
        isolation_mid). Both caught in the sign-off run.
    * - D7
      - The noise budget left out the transmit chain's noise leaking through the
-       circulator, (F_rev - 1) G |S31|^2 / G23.
+       circulator, ``(F_rev - 1) G |S31|^2 / G23``.
      - serious
      - The residue after calibration makes the term small.
      - ``noise`` at every corner. Open.
@@ -105,3 +109,91 @@ row runs in CI and is listed in ``signoff/pending`` until it is met.
      - Gain moved from the gain amplifier into Gm1 (G12 of about 5.8 dB at
        typical instead of 4.5 dB), so port 1 takes less drive.
      - ``headroom`` op1db_dbm at slow. Open.
+   * - R1
+     - Noise figure 18.2 dB at typical. The two-unit Gm2 buffers, their
+       resistors and the gain amplifier's 43 ohm input termination dominate.
+     - blocker
+     - Buffers of eight units with inductive degeneration, cascode devices of
+       16 and 32 units, port 3 as a current interface into a shunt-feedback
+       first stage with no resistive termination, and a middle-node coil of
+       90 pH.
+     - ``noise`` at every corner, with the breakdown by group from
+       ``measure.noise_groups`` in the design notes. Open: 15.8 dB at typical, 17.3 dB at slow and 15.0 dB at fast, after three recorded attempts.
+   * - R2
+     - The ring collapses under a large signal: a 2 mA kick leaves a sustained
+       oscillation and the output falls past its peak.
+     - blocker
+     - No device on the node paths cuts off at the 1-dB drive, a 59 GHz trap at
+       each port 3, and a gain amplifier that rejects 59 GHz by more than
+       20 dB.
+     - ``kick_large`` at every corner, ``headroom`` rows compression_rise and
+       cutoff at every corner. Fixed: kick_large decays to 3.5e-8, 1.4e-7 and 7.0e-8 (typical, slow, fast), the output still rises 1.9 to 2.1 dB 3 dB past the 1-dB drive, and the least collector current over its mean is 0.22 or more.
+   * - R3
+     - The output 1-dB point is 9 dB short at slow 85 C.
+     - blocker
+     - Degenerated Gm1 input pair, class A output pair on a tail current source,
+       port 1 near 200 ohm, and the three attempts of the plan.
+     - ``headroom`` op1db_dbm at slow 85 C (row op1db_transistors), ``power``
+       at typical. Open: -4.9 dBm at slow 85 C at 111 mW idle (first cut -12.2 dBm), after three recorded attempts.
+   * - R4
+     - The gain follows the HBT corner: S21 10.0 dB at slow and 20.9 dB at fast.
+     - blocker
+     - Replica bias with base resistors in every stage, stage gains from
+       resistor and coil ratios, tanks loaded to a Q of about 3.
+     - ``sparam`` and ``function`` at every corner. Open at slow: least S21 in band 15.7, 10.9 and 15.9 dB (typical, slow, fast), after three recorded attempts.
+   * - R5
+     - HBT mismatch exceeds the trim ranges: 13 of 20 samples end a search at a
+       range end.
+     - serious
+     - Buffers of 8 units, lower devices of 32, amplitude and phase trims of 6
+       bits each with the antenna copy at the middle code.
+     - ``isolation`` row isolation_mismatch at 20 samples, and the project's
+       rows s11_mismatch and s22_mismatch on the same samples.
+       isolation_mismatch met, 20 of 20 samples at 41.3 to 49.1 dB, with amplitude codes 25 to 42 and phase codes 10 to 48 of 63. s11_mismatch and s22_mismatch open (see P3).
+   * - R6
+     - The least mu was read at the low end of the sweep.
+     - minor
+     - The stability bench prints the frequency of the least mu.
+     - ``stability`` at every corner, mu_min_ghz beside mu_min. Fixed:
+       1.017 to 1.022 at every corner, once the upper cascode bases were moved off the supply (design notes).
+   * - R7
+     - A VSWR of 1.5 at one antenna puts S22 at the other above 0 dB, and both
+       antennas mismatched make the ring oscillate.
+     - note
+     - The gain-control attenuator of later work.
+     - The cascade model's antenna-mismatch tolerance in the datasheet. Open:
+       the model is not built yet.
+   * - P1
+     - Holding every transmit device below 0.7 of its bias at -3 dBm did not fit
+       the power budget.
+     - blocker
+     - A device-by-device budget from peak currents, port 1 near 200 ohm,
+       cascode devices at 0.25 mA a unit or less, and the 1-dB point as the
+       row that gives way after three recorded attempts.
+     - ``power`` at typical, ``headroom`` at slow 85 C with every device's least
+       current, saturation at slow -20 C. Power met at 111.1 mW and saturation at 0.361 V; every device stays at 0.59 of its bias or less at the slow 1-dB drive; the 1-dB point is open (R3).
+   * - P2
+     - A current port 3 does not by itself make the gain amplifier quiet.
+     - serious
+     - The first stage's input real part comes from its own feedback (a cold
+       real part), with tuned input and output.
+     - ``noise`` with its breakdown, ``stability`` of the gain amplifier. Open
+       with the noise rows.
+   * - P3
+     - A null at 29.5 GHz alone leaves the band edges short for the echo.
+     - serious
+     - The trims are searched for the least of the largest leak at 28, 29.5 and
+       31 GHz.
+     - S11 and S22 on the 20 mismatch samples (project rows s11_mismatch and
+       s22_mismatch). Open: 6 and 12 of 20 samples above -7 dB (worst -3.1 and -2.2 dB), with 41 to 49 dB of isolation in band against 2 x 16 dB of gain.
+   * - P4
+     - Class AB brings the second harmonic back to port 3.
+     - serious
+     - The output pair stays class A on a tail current source, and a 59 GHz
+       trap sits on each port 3.
+     - ``headroom`` row harmonic_port3 at every corner. Open: 3.1, 3.4 and 3.2 mV (typical, slow, fast).
+   * - P5
+     - The phase trim did not cover plus or minus 4 sigma.
+     - minor
+     - Six bits, with steps of about 2.4 fF.
+     - ``isolation`` row isolation_mismatch at 20 samples. Met: no sample ends a search at a range end.

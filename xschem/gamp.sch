@@ -4,241 +4,193 @@ K {}
 V {}
 S {}
 E {}
-T {2.8 pF, 2 ohm
-at 29.5 GHz} 170 -20 0 0 0.2 0.2 {}
-T {input shunt, sets S11
-and feeds the Q1 base} 170 -280 0 0 0.2 0.2 {}
-T {1.5 mA, Nx=4 keeps the
-internal emitter R small} 550 -20 0 0 0.2 0.2 {}
-T {c1 peaks near 36 GHz
-(stagger high)} 550 -280 0 0 0.2 0.2 {}
-T {real input part,
-sets the stage 1 gain} 550 200 0 0 0.2 0.2 {}
-T {0.27 V drop
-sets 1.5 mA} 630 420 0 0 0.2 0.2 {}
-T {lowers the c1 Q} 1050 -280 0 0 0.2 0.2 {}
-T {1.4 pF coupling} 1050 -20 0 0 0.2 0.2 {}
-T {2 pF bypass} 1050 420 0 0 0.2 0.2 {}
-T {base feed} 1490 -280 0 0 0.2 0.2 {}
-T {2 mA, Nx=4} 1870 -20 0 0 0.2 0.2 {}
-T {c2 peaks near 25 GHz
-(stagger low)} 1870 -280 0 0 0.2 0.2 {}
-T {unbypassed,
-sets the stage 2 gain} 1950 200 0 0 0.2 0.2 {}
-T {drop sets 2 mA} 1950 420 0 0 0.2 0.2 {}
-T {flattens the c2 tank} 2370 -280 0 0 0.2 0.2 {}
-T {1.1 pF coupling} 2370 -20 0 0 0.2 0.2 {}
-T {2 pF bypass} 2370 420 0 0 0.2 0.2 {}
-T {base feed, damps g3} 2810 -280 0 0 0.2 0.2 {}
-T {3.5 mA covers 2.8 mA peak
-into 50 ohm at slow 85 C} 3190 -20 0 0 0.2 0.2 {}
-T {feeds out, broad
-output tank} 3190 -280 0 0 0.2 0.2 {}
-T {unbypassed,
-for linearity} 3270 200 0 0 0.2 0.2 {}
-T {drop sets 3.5 mA} 3270 420 0 0 0.2 0.2 {}
-T {shunt feedback sets S22,
-no lossy output shunt} 3690 -280 0 0 0.2 0.2 {}
-T {blocks DC} 3690 -20 0 0 0.2 0.2 {}
-T {3 pF bypass} 3690 420 0 0 0.2 0.2 {}
-T {takes the 50 uA
-reference} 110 800 0 0 0.2 0.2 {}
-T {2 kohm} 190 980 0 0 0.2 0.2 {}
-T {Qm1, Qm2, Rm1, Rm2: unit copies of Qbias
-and Rbias, 100 uA into Mp0} 400 1080 0 0 0.2 0.2 {}
-T {unit pmos 40u/0.3u, 1:4 gives 400 uA into Qd,
-wide for 0.2 V headroom at slow} 400 540 0 0 0.2 0.2 {}
-T {replica, 0.4 mA} 2750 800 0 0 0.2 0.2 {}
-T {bn rises as beta drops,
-holds the gain at hbt_wcs} 2430 800 0 0 0.2 0.2 {}
-T {0.25 V, sets the
-stage emitter drops} 2830 980 0 0 0.2 0.2 {}
-T {2 pF bias
-decoupling} 3250 800 0 0 0.2 0.2 {}
-T {4 pF supply
-decoupling} 3690 800 0 0 0.2 0.2 {}
-T {wire loads} 0 1200 0 0 0.2 0.2 {}
-C {iopin.sym} -500 -400 0 0 {name=p1 lab=in}
-C {iopin.sym} -500 -360 0 0 {name=p2 lab=out}
-C {iopin.sym} -500 -320 0 0 {name=p3 lab=vcc}
-C {iopin.sym} -500 -280 0 0 {name=p4 lab=gnd}
-C {iopin.sym} -500 -240 0 0 {name=p5 lab=ib}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cin model=cap_cmim w=43.2u l=43.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=g1}
-C {sg13g2_pr/rppd.sym} 0 -260 0 0 {name=Rb1 w=4.7u l=0.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -290 0 0 {name=l3 lab=bn}
-C {lab_pin.sym} 0 -230 0 0 {name=l4 lab=g1}
-C {sg13g2_pr/npn13G2.sym} 440 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 460 -30 0 1 {name=l5 lab=c1}
-C {lab_pin.sym} 420 0 0 0 {name=l6 lab=g1}
-C {lab_pin.sym} 460 30 0 1 {name=l7 lab=e1}
-C {lab_pin.sym} 460 0 0 1 {name=l8 lab=gnd}
-C {coil.sym} 460 -260 0 0 {name=L1 l=410p spiceprefix=X}
-C {lab_pin.sym} 460 -290 0 0 {name=l9 lab=vcc}
-C {lab_pin.sym} 460 -230 0 0 {name=l10 lab=c1}
-C {coil.sym} 460 220 0 0 {name=Le1 l=340p spiceprefix=X}
-C {lab_pin.sym} 460 190 0 0 {name=l11 lab=e1}
-C {lab_pin.sym} 460 250 0 0 {name=l12 lab=x1}
-C {sg13g2_pr/rppd.sym} 460 440 0 0 {name=Re1 w=4u l=2.45u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 410 0 0 {name=l13 lab=x1}
-C {lab_pin.sym} 460 470 0 0 {name=l14 lab=gnd}
-C {sg13g2_pr/rppd.sym} 880 -260 0 0 {name=Rp1 w=2u l=3.66u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 880 -290 0 0 {name=l15 lab=vcc}
-C {lab_pin.sym} 880 -230 0 0 {name=l16 lab=c1}
-C {sg13g2_pr/cap_cmim.sym} 880 0 0 0 {name=Cc1 model=cap_cmim w=30.6u l=30.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 880 -30 0 0 {name=l17 lab=c1}
-C {lab_pin.sym} 880 30 0 0 {name=l18 lab=g2}
-C {sg13g2_pr/cap_cmim.sym} 880 440 0 0 {name=Ce1 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 880 410 0 0 {name=l19 lab=x1}
-C {lab_pin.sym} 880 470 0 0 {name=l20 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1320 -260 0 0 {name=Rb2 w=1u l=1.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1320 -290 0 0 {name=l21 lab=bn}
-C {lab_pin.sym} 1320 -230 0 0 {name=l22 lab=g2}
-C {sg13g2_pr/npn13G2.sym} 1760 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1780 -30 0 1 {name=l23 lab=c2}
-C {lab_pin.sym} 1740 0 0 0 {name=l24 lab=g2}
-C {lab_pin.sym} 1780 30 0 1 {name=l25 lab=e2}
-C {lab_pin.sym} 1780 0 0 1 {name=l26 lab=gnd}
-C {coil.sym} 1780 -260 0 0 {name=L2 l=330p spiceprefix=X}
-C {lab_pin.sym} 1780 -290 0 0 {name=l27 lab=vcc}
-C {lab_pin.sym} 1780 -230 0 0 {name=l28 lab=c2}
-C {sg13g2_pr/rppd.sym} 1780 220 0 0 {name=Ru2 w=10u l=0.65u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1780 190 0 0 {name=l29 lab=e2}
-C {lab_pin.sym} 1780 250 0 0 {name=l30 lab=x2}
-C {sg13g2_pr/rppd.sym} 1780 440 0 0 {name=Re2 w=6u l=2.17u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1780 410 0 0 {name=l31 lab=x2}
-C {lab_pin.sym} 1780 470 0 0 {name=l32 lab=gnd}
-C {sg13g2_pr/rppd.sym} 2200 -260 0 0 {name=Rp2 w=2u l=1.35u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2200 -290 0 0 {name=l33 lab=vcc}
-C {lab_pin.sym} 2200 -230 0 0 {name=l34 lab=c2}
-C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=Cc2 model=cap_cmim w=27.1u l=27.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 0 {name=l35 lab=c2}
-C {lab_pin.sym} 2200 30 0 0 {name=l36 lab=g3}
-C {sg13g2_pr/cap_cmim.sym} 2200 440 0 0 {name=Ce2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 410 0 0 {name=l37 lab=x2}
-C {lab_pin.sym} 2200 470 0 0 {name=l38 lab=gnd}
-C {sg13g2_pr/rppd.sym} 2640 -260 0 0 {name=Rb3 w=1u l=0.74u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2640 -290 0 0 {name=l39 lab=bn}
-C {lab_pin.sym} 2640 -230 0 0 {name=l40 lab=g3}
-C {sg13g2_pr/npn13G2.sym} 3080 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 3100 -30 0 1 {name=l41 lab=out}
-C {lab_pin.sym} 3060 0 0 0 {name=l42 lab=g3}
-C {lab_pin.sym} 3100 30 0 1 {name=l43 lab=e3}
-C {lab_pin.sym} 3100 0 0 1 {name=l44 lab=gnd}
-C {coil.sym} 3100 -260 0 0 {name=L3 l=375p spiceprefix=X}
-C {lab_pin.sym} 3100 -290 0 0 {name=l45 lab=vcc}
-C {lab_pin.sym} 3100 -230 0 0 {name=l46 lab=out}
-C {sg13g2_pr/rppd.sym} 3100 220 0 0 {name=Ru3 w=40u l=0.58u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3100 190 0 0 {name=l47 lab=e3}
-C {lab_pin.sym} 3100 250 0 0 {name=l48 lab=x3}
-C {sg13g2_pr/rppd.sym} 3100 440 0 0 {name=Re3 w=10u l=2.42u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3100 410 0 0 {name=l49 lab=x3}
-C {lab_pin.sym} 3100 470 0 0 {name=l50 lab=gnd}
-C {sg13g2_pr/rppd.sym} 3520 -260 0 0 {name=Rf3 w=2u l=1.97u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3520 -290 0 0 {name=l51 lab=out}
-C {lab_pin.sym} 3520 -230 0 0 {name=l52 lab=h3}
-C {sg13g2_pr/cap_cmim.sym} 3520 0 0 0 {name=Cf3 model=cap_cmim w=10.8u l=10.8u m=1 spiceprefix=X}
-C {lab_pin.sym} 3520 -30 0 0 {name=l53 lab=h3}
-C {lab_pin.sym} 3520 30 0 0 {name=l54 lab=g3}
-C {sg13g2_pr/cap_cmim.sym} 3520 440 0 0 {name=Ce3 model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 3520 410 0 0 {name=l55 lab=x3}
-C {lab_pin.sym} 3520 470 0 0 {name=l56 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 0 820 0 0 {name=Qbias model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 790 0 1 {name=l57 lab=ib}
-C {lab_pin.sym} -20 820 0 0 {name=l58 lab=ib}
-C {lab_pin.sym} 20 850 0 1 {name=l59 lab=eb}
-C {lab_pin.sym} 20 820 0 1 {name=l60 lab=gnd}
-C {sg13g2_pr/rppd.sym} 20 1000 0 0 {name=Rbias w=1u l=7.47u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 970 0 0 {name=l61 lab=eb}
-C {lab_pin.sym} 20 1030 0 0 {name=l62 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 440 820 0 0 {name=Qm1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 460 790 0 1 {name=l63 lab=pg}
-C {lab_pin.sym} 420 820 0 0 {name=l64 lab=ib}
-C {lab_pin.sym} 460 850 0 1 {name=l65 lab=em1}
-C {lab_pin.sym} 460 820 0 1 {name=l66 lab=gnd}
-C {sg13g2_pr/rppd.sym} 460 1000 0 0 {name=Rm1 w=1u l=7.47u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 970 0 0 {name=l67 lab=em1}
-C {lab_pin.sym} 460 1030 0 0 {name=l68 lab=gnd}
-C {sg13g2_pr/npn13G2.sym} 880 820 0 0 {name=Qm2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 900 790 0 1 {name=l69 lab=pg}
-C {lab_pin.sym} 860 820 0 0 {name=l70 lab=ib}
-C {lab_pin.sym} 900 850 0 1 {name=l71 lab=em2}
-C {lab_pin.sym} 900 820 0 1 {name=l72 lab=gnd}
-C {sg13g2_pr/rppd.sym} 900 1000 0 0 {name=Rm2 w=1u l=7.47u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 970 0 0 {name=l73 lab=em2}
-C {lab_pin.sym} 900 1030 0 0 {name=l74 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 660 0 0 {name=Mp0 model=sg13_lv_pmos spiceprefix=X w=40u l=0.3u ng=4 m=1 as=8.1p ad=8.1p ps=21.62u pd=21.62u
+T {reference diode and its copy} 0 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Qbias model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=eref}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=gnd}
+C {sg13g2_pr/rppd.sym} 340 0 0 0 {name=rref w=1u l=7.47u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=eref}
+C {lab_pin.sym} 340 30 0 1 {name=l6 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 0 140 0 0 {name=qcopy model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 110 0 1 {name=l7 lab=pgate}
+C {lab_pin.sym} -20 140 0 0 {name=l8 lab=ib}
+C {lab_pin.sym} 20 170 0 1 {name=l9 lab=ecopy}
+C {lab_pin.sym} 20 140 0 1 {name=l10 lab=gnd}
+C {sg13g2_pr/rppd.sym} 340 140 0 0 {name=rcopy w=1u l=7.47u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 340 110 0 1 {name=l11 lab=ecopy}
+C {lab_pin.sym} 340 170 0 1 {name=l12 lab=gnd}
+T {pmos mirror} 0 210 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=mdiode w=20u l=0.5u ng=1 m=1 as=5.80p ad=5.80p ps=41.16u pd=41.16u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 460 690 0 1 {name=l75 lab=pg}
-C {lab_pin.sym} 420 660 0 0 {name=l76 lab=pg}
-C {lab_pin.sym} 460 630 0 1 {name=l77 lab=vcc}
-C {lab_pin.sym} 460 660 0 1 {name=l78 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 660 0 0 {name=Mp1 model=sg13_lv_pmos spiceprefix=X w=40u l=0.3u ng=4 m=1 as=8.1p ad=8.1p ps=21.62u pd=21.62u
+C {lab_pin.sym} 20 310 0 1 {name=l13 lab=pgate}
+C {lab_pin.sym} -20 280 0 0 {name=l14 lab=pgate}
+C {lab_pin.sym} 20 250 0 1 {name=l15 lab=vcc}
+C {lab_pin.sym} 20 280 0 1 {name=l16 lab=vcc}
+T {25 units, about 1.3 mA at tt, because this stage compresses first} 0 350 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 420 0 0 {name=mstage1 w=500u l=0.5u ng=25 m=1 as=145.0p ad=145.0p ps=1029u pd=1029u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 760 690 0 1 {name=l79 lab=bn}
-C {lab_pin.sym} 720 660 0 0 {name=l80 lab=pg}
-C {lab_pin.sym} 760 630 0 1 {name=l81 lab=vcc}
-C {lab_pin.sym} 760 660 0 1 {name=l82 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 660 0 0 {name=Mp2 model=sg13_lv_pmos spiceprefix=X w=40u l=0.3u ng=4 m=1 as=8.1p ad=8.1p ps=21.62u pd=21.62u
+C {lab_pin.sym} 20 450 0 1 {name=l17 lab=v1}
+C {lab_pin.sym} -20 420 0 0 {name=l18 lab=pgate}
+C {lab_pin.sym} 20 390 0 1 {name=l19 lab=vcc}
+C {lab_pin.sym} 20 420 0 1 {name=l20 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 420 0 0 {name=mreplica w=60u l=0.5u ng=3 m=1 as=17.40p ad=17.40p ps=123.48u pd=123.48u model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1060 690 0 1 {name=l83 lab=bn}
-C {lab_pin.sym} 1020 660 0 0 {name=l84 lab=pg}
-C {lab_pin.sym} 1060 630 0 1 {name=l85 lab=vcc}
-C {lab_pin.sym} 1060 660 0 1 {name=l86 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 660 0 0 {name=Mp3 model=sg13_lv_pmos spiceprefix=X w=40u l=0.3u ng=4 m=1 as=8.1p ad=8.1p ps=21.62u pd=21.62u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1360 690 0 1 {name=l87 lab=bn}
-C {lab_pin.sym} 1320 660 0 0 {name=l88 lab=pg}
-C {lab_pin.sym} 1360 630 0 1 {name=l89 lab=vcc}
-C {lab_pin.sym} 1360 660 0 1 {name=l90 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1640 660 0 0 {name=Mp4 model=sg13_lv_pmos spiceprefix=X w=40u l=0.3u ng=4 m=1 as=8.1p ad=8.1p ps=21.62u pd=21.62u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1660 690 0 1 {name=l91 lab=bn}
-C {lab_pin.sym} 1620 660 0 0 {name=l92 lab=pg}
-C {lab_pin.sym} 1660 630 0 1 {name=l93 lab=vcc}
-C {lab_pin.sym} 1660 660 0 1 {name=l94 lab=vcc}
-C {sg13g2_pr/npn13G2.sym} 2640 820 0 0 {name=Qd model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 2660 790 0 1 {name=l95 lab=bn}
-C {lab_pin.sym} 2620 820 0 0 {name=l96 lab=bd}
-C {lab_pin.sym} 2660 850 0 1 {name=l97 lab=ed}
-C {lab_pin.sym} 2660 820 0 1 {name=l98 lab=gnd}
-C {sg13g2_pr/rppd.sym} 2260 820 0 0 {name=Rx w=0.5u l=194.3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2260 790 0 0 {name=l99 lab=bn}
-C {lab_pin.sym} 2260 850 0 0 {name=l100 lab=bd}
-C {sg13g2_pr/rppd.sym} 2660 1000 0 0 {name=Rd w=2u l=4.74u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2660 970 0 0 {name=l101 lab=ed}
-C {lab_pin.sym} 2660 1030 0 0 {name=l102 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 3080 820 0 0 {name=Cbn model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 3080 790 0 0 {name=l103 lab=bn}
-C {lab_pin.sym} 3080 850 0 0 {name=l104 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 3520 820 0 0 {name=Cvcc model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 3520 790 0 0 {name=l105 lab=vcc}
-C {lab_pin.sym} 3520 850 0 0 {name=l106 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l107 lab=in}
-C {lab_pin.sym} 0 1330 0 0 {name=l108 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 300 1300 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 1270 0 0 {name=l109 lab=g1}
-C {lab_pin.sym} 300 1330 0 0 {name=l110 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 1270 0 0 {name=l111 lab=c1}
-C {lab_pin.sym} 600 1330 0 0 {name=l112 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 900 1300 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 1270 0 0 {name=l113 lab=g2}
-C {lab_pin.sym} 900 1330 0 0 {name=l114 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1200 1300 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1270 0 0 {name=l115 lab=c2}
-C {lab_pin.sym} 1200 1330 0 0 {name=l116 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1500 1300 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1500 1270 0 0 {name=l117 lab=g3}
-C {lab_pin.sym} 1500 1330 0 0 {name=l118 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 1800 1300 0 0 {name=CW7 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1800 1270 0 0 {name=l119 lab=out}
-C {lab_pin.sym} 1800 1330 0 0 {name=l120 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 2100 1300 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 1270 0 0 {name=l121 lab=bn}
-C {lab_pin.sym} 2100 1330 0 0 {name=l122 lab=gnd}
-C {sg13g2_pr/cap_cpara.sym} 2400 1300 0 0 {name=CW9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2400 1270 0 0 {name=l123 lab=vcc}
-C {lab_pin.sym} 2400 1330 0 0 {name=l124 lab=gnd}
+C {lab_pin.sym} 360 450 0 1 {name=l21 lab=bias}
+C {lab_pin.sym} 320 420 0 0 {name=l22 lab=pgate}
+C {lab_pin.sym} 360 390 0 1 {name=l23 lab=vcc}
+C {lab_pin.sym} 360 420 0 1 {name=l24 lab=vcc}
+T {stage replica} 0 490 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 560 0 0 {name=qreplica model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 530 0 1 {name=l25 lab=bias}
+C {lab_pin.sym} -20 560 0 0 {name=l26 lab=rbase}
+C {lab_pin.sym} 20 590 0 1 {name=l27 lab=ereplica}
+C {lab_pin.sym} 20 560 0 1 {name=l28 lab=gnd}
+T {stage base resistors scaled by current, so the stages hold when beta falls} 0 630 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 700 0 0 {name=rbase w=0.5u l=409.64u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 0 670 0 1 {name=l29 lab=bias}
+C {lab_pin.sym} 0 730 0 1 {name=l30 lab=rbase}
+C {sg13g2_pr/rppd.sym} 340 700 0 0 {name=rreplica w=1u l=4.89u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 340 670 0 1 {name=l31 lab=ereplica}
+C {lab_pin.sym} 340 730 0 1 {name=l32 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 0 840 0 0 {name=cbias model=cap_cmim w=36.46u l=36.46u spiceprefix=X}
+C {lab_pin.sym} 0 810 0 1 {name=l33 lab=bias}
+C {lab_pin.sym} 0 870 0 1 {name=l34 lab=gnd}
+T {stage 1, shunt feedback} 0 910 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 980 0 0 {name=cin model=cap_cmim w=25.77u l=25.77u spiceprefix=X}
+C {lab_pin.sym} 0 950 0 1 {name=l35 lab=in}
+C {lab_pin.sym} 0 1010 0 1 {name=l36 lab=b1}
+T {6 units, enough loop gain for a 55 ohm input} 0 1050 0 0 0.25 0.25 {}
+C {sg13g2_pr/npn13G2.sym} 0 1120 0 0 {name=q1 model=npn13G2 spiceprefix=X Nx=6}
+C {lab_pin.sym} 20 1090 0 1 {name=l37 lab=c1}
+C {lab_pin.sym} -20 1120 0 0 {name=l38 lab=b1}
+C {lab_pin.sym} 20 1150 0 1 {name=l39 lab=e1}
+C {lab_pin.sym} 20 1120 0 1 {name=l40 lab=gnd}
+T {input real part from feedback, also the base dc path} 0 1190 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 1260 0 0 {name=rf w=1u l=4.53u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 0 1230 0 1 {name=l41 lab=c1}
+C {lab_pin.sym} 0 1290 0 1 {name=l42 lab=b1}
+C {sg13g2_pr/cap_cmim.sym} 340 1260 0 0 {name=cf model=cap_cmim w=1.52u l=1.52u spiceprefix=X}
+C {lab_pin.sym} 340 1230 0 1 {name=l43 lab=c1}
+C {lab_pin.sym} 340 1290 0 1 {name=l44 lab=b1}
+C {sg13g2_pr/rppd.sym} 0 1400 0 0 {name=rl1 w=1u l=15.00u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 1 {name=l45 lab=c1}
+C {lab_pin.sym} 0 1430 0 1 {name=l46 lab=v1}
+C {sg13g2_pr/cap_cmim.sym} 340 1400 0 0 {name=cv1 model=cap_cmim w=36.46u l=36.46u spiceprefix=X}
+C {lab_pin.sym} 340 1370 0 1 {name=l47 lab=v1}
+C {lab_pin.sym} 340 1430 0 1 {name=l48 lab=gnd}
+C {coil.sym} 0 1540 0 0 {name=l1 l=950p spiceprefix=X}
+C {lab_pin.sym} 0 1510 0 1 {name=l49 lab=c1}
+C {lab_pin.sym} 0 1570 0 1 {name=l50 lab=v1}
+C {coil.sym} 340 1540 0 0 {name=le1 l=176p spiceprefix=X}
+C {lab_pin.sym} 340 1510 0 1 {name=l51 lab=e1}
+C {lab_pin.sym} 340 1570 0 1 {name=l52 lab=gnd}
+T {stage 2} 0 1610 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1680 0 0 {name=cc1 model=cap_cmim w=23.04u l=23.04u spiceprefix=X}
+C {lab_pin.sym} 0 1650 0 1 {name=l53 lab=c1}
+C {lab_pin.sym} 0 1710 0 1 {name=l54 lab=b2}
+C {sg13g2_pr/rppd.sym} 340 1680 0 0 {name=rb2 w=1u l=46.16u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 340 1650 0 1 {name=l55 lab=bias}
+C {lab_pin.sym} 340 1710 0 1 {name=l56 lab=b2}
+C {sg13g2_pr/npn13G2.sym} 0 1820 0 0 {name=q2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 20 1790 0 1 {name=l57 lab=c2}
+C {lab_pin.sym} -20 1820 0 0 {name=l58 lab=b2}
+C {lab_pin.sym} 20 1850 0 1 {name=l59 lab=e2}
+C {lab_pin.sym} 20 1820 0 1 {name=l60 lab=gnd}
+C {sg13g2_pr/rppd.sym} 340 1820 0 0 {name=re2 w=4u l=0.60u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 340 1790 0 1 {name=l61 lab=e2}
+C {lab_pin.sym} 340 1850 0 1 {name=l62 lab=u2}
+C {coil.sym} 0 1960 0 0 {name=le2 l=470p spiceprefix=X}
+C {lab_pin.sym} 0 1930 0 1 {name=l63 lab=u2}
+C {lab_pin.sym} 0 1990 0 1 {name=l64 lab=x2}
+C {sg13g2_pr/rppd.sym} 340 1960 0 0 {name=rx2 w=8u l=1.18u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 340 1930 0 1 {name=l65 lab=x2}
+C {lab_pin.sym} 340 1990 0 1 {name=l66 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=cx2 model=cap_cmim w=36.46u l=36.46u spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 1 {name=l67 lab=x2}
+C {lab_pin.sym} 0 2130 0 1 {name=l68 lab=gnd}
+T {sets the block gain} 0 2170 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 2240 0 0 {name=rl2 w=1u l=4.01u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 0 2210 0 1 {name=l69 lab=c2}
+C {lab_pin.sym} 0 2270 0 1 {name=l70 lab=v2}
+C {coil.sym} 340 2240 0 0 {name=l2 l=850p spiceprefix=X}
+C {lab_pin.sym} 340 2210 0 1 {name=l71 lab=c2}
+C {lab_pin.sym} 340 2270 0 1 {name=l72 lab=v2}
+T {drop keeps vce below 1.6 V at fast} 0 2310 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 2380 0 0 {name=rc2 w=4u l=3.58u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 0 2350 0 1 {name=l73 lab=vcc}
+C {lab_pin.sym} 0 2410 0 1 {name=l74 lab=v2}
+C {sg13g2_pr/cap_cmim.sym} 340 2380 0 0 {name=cv2 model=cap_cmim w=36.46u l=36.46u spiceprefix=X}
+C {lab_pin.sym} 340 2350 0 1 {name=l75 lab=v2}
+C {lab_pin.sym} 340 2410 0 1 {name=l76 lab=gnd}
+T {stage 3} 0 2450 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2520 0 0 {name=cc2 model=cap_cmim w=11.41u l=11.41u spiceprefix=X}
+C {lab_pin.sym} 0 2490 0 1 {name=l77 lab=c2}
+C {lab_pin.sym} 0 2550 0 1 {name=l78 lab=b3}
+C {sg13g2_pr/rppd.sym} 340 2520 0 0 {name=rb3 w=1u l=29.57u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 340 2490 0 1 {name=l79 lab=bias}
+C {lab_pin.sym} 340 2550 0 1 {name=l80 lab=b3}
+C {sg13g2_pr/npn13G2.sym} 0 2660 0 0 {name=q3 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 20 2630 0 1 {name=l81 lab=out}
+C {lab_pin.sym} -20 2660 0 0 {name=l82 lab=b3}
+C {lab_pin.sym} 20 2690 0 1 {name=l83 lab=e3}
+C {lab_pin.sym} 20 2660 0 1 {name=l84 lab=gnd}
+C {sg13g2_pr/rppd.sym} 340 2660 0 0 {name=re3 w=16u l=0.71u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 340 2630 0 1 {name=l85 lab=e3}
+C {lab_pin.sym} 340 2690 0 1 {name=l86 lab=u3}
+C {coil.sym} 0 2800 0 0 {name=le3 l=686p spiceprefix=X}
+C {lab_pin.sym} 0 2770 0 1 {name=l87 lab=u3}
+C {lab_pin.sym} 0 2830 0 1 {name=l88 lab=x3}
+C {sg13g2_pr/rppd.sym} 340 2800 0 0 {name=rx3 w=8u l=0.85u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 340 2770 0 1 {name=l89 lab=x3}
+C {lab_pin.sym} 340 2830 0 1 {name=l90 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} 0 2940 0 0 {name=cx3 model=cap_cmim w=36.46u l=36.46u spiceprefix=X}
+C {lab_pin.sym} 0 2910 0 1 {name=l91 lab=x3}
+C {lab_pin.sym} 0 2970 0 1 {name=l92 lab=gnd}
+C {coil.sym} 340 2940 0 0 {name=l3 l=1005p spiceprefix=X}
+C {lab_pin.sym} 340 2910 0 1 {name=l93 lab=out}
+C {lab_pin.sym} 340 2970 0 1 {name=l94 lab=v3}
+C {sg13g2_pr/rppd.sym} 0 3080 0 0 {name=rc3 w=8u l=6.20u m=1 b=0 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 0 3050 0 1 {name=l95 lab=vcc}
+C {lab_pin.sym} 0 3110 0 1 {name=l96 lab=v3}
+C {sg13g2_pr/cap_cmim.sym} 340 3080 0 0 {name=cv3 model=cap_cmim w=36.46u l=36.46u spiceprefix=X}
+C {lab_pin.sym} 340 3050 0 1 {name=l97 lab=v3}
+C {lab_pin.sym} 340 3110 0 1 {name=l98 lab=gnd}
+T {supply decoupling} 0 3150 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3220 0 0 {name=cvcc model=cap_cmim w=51.59u l=51.59u spiceprefix=X}
+C {lab_pin.sym} 0 3190 0 1 {name=l99 lab=vcc}
+C {lab_pin.sym} 0 3250 0 1 {name=l100 lab=gnd}
+T {wire loads} 0 3290 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3360 0 0 {name=win model=cparasitic c=5f spiceprefix=X}
+C {lab_pin.sym} 0 3330 0 1 {name=l101 lab=in}
+C {lab_pin.sym} 0 3390 0 1 {name=l102 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 340 3360 0 0 {name=wb1 model=cparasitic c=3f spiceprefix=X}
+C {lab_pin.sym} 340 3330 0 1 {name=l103 lab=b1}
+C {lab_pin.sym} 340 3390 0 1 {name=l104 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 0 3500 0 0 {name=wc1 model=cparasitic c=5f spiceprefix=X}
+C {lab_pin.sym} 0 3470 0 1 {name=l105 lab=c1}
+C {lab_pin.sym} 0 3530 0 1 {name=l106 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 340 3500 0 0 {name=wb2 model=cparasitic c=3f spiceprefix=X}
+C {lab_pin.sym} 340 3470 0 1 {name=l107 lab=b2}
+C {lab_pin.sym} 340 3530 0 1 {name=l108 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 0 3640 0 0 {name=wc2 model=cparasitic c=5f spiceprefix=X}
+C {lab_pin.sym} 0 3610 0 1 {name=l109 lab=c2}
+C {lab_pin.sym} 0 3670 0 1 {name=l110 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 340 3640 0 0 {name=wb3 model=cparasitic c=3f spiceprefix=X}
+C {lab_pin.sym} 340 3610 0 1 {name=l111 lab=b3}
+C {lab_pin.sym} 340 3670 0 1 {name=l112 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 0 3780 0 0 {name=wout model=cparasitic c=8f spiceprefix=X}
+C {lab_pin.sym} 0 3750 0 1 {name=l113 lab=out}
+C {lab_pin.sym} 0 3810 0 1 {name=l114 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 340 3780 0 0 {name=wbias model=cparasitic c=5f spiceprefix=X}
+C {lab_pin.sym} 340 3750 0 1 {name=l115 lab=bias}
+C {lab_pin.sym} 340 3810 0 1 {name=l116 lab=gnd}
+C {sg13g2_pr/cap_cpara.sym} 0 3920 0 0 {name=wvcc model=cparasitic c=10f spiceprefix=X}
+C {lab_pin.sym} 0 3890 0 1 {name=l117 lab=vcc}
+C {lab_pin.sym} 0 3950 0 1 {name=l118 lab=gnd}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=in}
+C {iopin.sym} -400 20 0 0 {name=p2 lab=out}
+C {iopin.sym} -400 40 0 0 {name=p3 lab=vcc}
+C {iopin.sym} -400 60 0 0 {name=p4 lab=gnd}
+C {iopin.sym} -400 80 0 0 {name=p5 lab=ib}

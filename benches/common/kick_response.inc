@@ -1,13 +1,13 @@
 * the kick's response at antenna B, early against late, from a kick starting at 0.2 ns
 .control
 save v(ant_b)
-tran 0.5p 4.2n 0 0.5p
+tran 1p 4.2n 0 1p
 linearize v(ant_b)
 let response = abs(v(ant_b))
 
-* samples 0.5 ps apart from t = 0: the windows 0.2 to 1.2 ns and 3.2 to 4.2 ns
-let early = vecmax(response[400,2400])
-let late = vecmax(response[6400,8400])
+* samples 1 ps apart from t = 0: the windows 0.2 to 1.2 ns and 3.2 to 4.2 ns
+let early = vecmax(response[200,1200])
+let late = vecmax(response[3200,4200])
 echo "response peak $&early V early, $&late V late"
 if $trim_ok
   let decay_ratio = late / early

@@ -8,7 +8,7 @@
 vpa ant_a 0 dc 0 ac 0 portnum 1 z0 50
 vpb ant_b 0 dc 0 ac 0 portnum 2 z0 50
 .include ../../benches/common/search_ref.inc
-.include ../../benches/common/search_echo.inc
+.include ../../benches/common/search_trims.inc
 .control
 sp lin 161 10G 50G 0
 let s21 = db(s_2_1)

@@ -10,14 +10,14 @@ plus or minus 5 %, and the IP works from -20 to 85 C.
 ```
  ant_a                                                        ant_b
    |               +------------------------------+             |
- +-P2-------+      | gamp_f  CE -L- CE -L- CE      |      +-----P2-+
+ +-P2-------+      | gamp_f  TIA -L- CE -L- CE     |      +-----P2-+
  | qcirc_a  P3 --->+------------------------------+----> P1 qcirc_b|
  |          P1 <---+------------------------------+<---- P3        |
- +----------+      | gamp_r  CE -L- CE -L- CE      |      +--------+
+ +----------+      | gamp_r  TIA -L- CE -L- CE     |      +--------+
                    +------------------------------+
  iref: PTAT core, start-up, trim[3:0] -> 50 uA to each block
- ctrim_a, ctrim_b [4:0]: amplitude trim of each circulator's cancellation
- ptrim_a, ptrim_b [3:0]: phase trim of each circulator's cancellation
+ ctrim_a, ctrim_b [5:0]: amplitude trim of each circulator's cancellation
+ ptrim_a, ptrim_b [5:0]: phase trim of each circulator's cancellation
 ```
 
 Each circulator (`qcirc`, the drawn core `qc_core` plus its coils) takes the
@@ -26,76 +26,97 @@ transmit signal at port 1 in a common-base pair, drives the antenna node and a
 reads both nodes with two equal Gm2 copies whose cascode collectors share
 port 3. The transmit signal and the noise of everything ahead of the output
 pair cancel at port 3, while the received signal, present on the antenna node
-alone, passes. The gain amplifier (`gamp`) has three common-emitter stages with
+alone, passes. The gain amplifier (`gamp`) takes the port 3 current in a
+shunt-feedback first stage, whose own feedback gives the tuned port 3 node its
+real part, and adds two inductively degenerated common-emitter stages with
 coil-resonated interstages.
 
 Both directions are biased at all times, so the four blocks form a ring. Its
 loop gain is the sum in dB of both gains and both circulators' cancellation
 residues, so each circulator is calibrated as a tested part is: at 27 C and
 1.5 V, the reference trim is set nearest 50 uA, then each circulator's
-amplitude and phase trims are searched for the least leakage at 29.5 GHz. The
-codes are then held over temperature and supply. Every bench prints its codes
+amplitude and phase trims are searched for the least of the largest leakage at
+28, 29.5 and 31 GHz. The codes are then held over temperature and supply. Every bench prints its codes
 and the reference current, and prints no figure when the current is more than
 5 % from its PTAT target or a code sits at the end of its range.
 
 ## Results
 
 All figures come from transistor-level simulation of the schematics (no
-layout is extracted yet) in run R1, `.ci/run` (which calls `make test`) on a
-clean clone on 2026-12-20. Lines marked R2 come from `make tb CELL=gamp` on the
-same day. The model rows wait for the cascade model. "met" and "open" refer to
-the specification's limit; an open row stands in `signoff/pending`.
+layout is extracted yet) in run R3, `signoff run signoff/pierelay.toml` on the
+sources of this revision on 2026-12-21. The mismatch rows run 20 samples at
+typical, each with its own trim searches. The model rows wait for the cascade
+model. "met" and "open" refer to the specification's limit or the project's
+own row; an open row stands in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
-| function_tt, tone gain | at least 15 dB | 16.8 dB | | | transistors, R1 | met |
-| function, tone gain | at least 15 dB | 16.8 dB | 11.0 dB | 8.2 dB | transistors, R1 | open |
-| s21_forward, least 28 to 31 GHz | at least 15 dB | 16.4 dB | 10.0 dB | 20.9 dB | transistors, R1 | open |
-| s21_reverse | at least 15 dB | 16.4 dB | 10.0 dB | 20.9 dB | transistors, R1 | open |
-| s11, worst in band | at most -7 dB | -17.7 dB | -12.0 dB | -4.6 dB | transistors, R1 | open |
-| s22, worst in band | at most -7 dB | -17.7 dB | -12.0 dB | -4.6 dB | transistors, R1 | open |
-| flatness (stretch) | at most 1 dB | 1.41 dB | 1.97 dB | 1.05 dB | transistors, R1 | not met |
-| isolation_mid, 29.5 GHz | at least 25 dB | 43.4 dB | | | transistors, R1 | met |
-| isolation_band, least in band | at least 18 dB | 39.2 dB | 37.6 dB | 38.4 dB | transistors, R1 | met |
-| isolation_mismatch, 20 samples | at least 18 dB | 7 of 20 print a figure, 36.3 to 42.4 dB | | | transistors, R1 | open |
+| function_tt, tone gain | at least 15 dB | 16.4 dB |  |  | transistors, R3 | met |
+| function, tone gain | at least 15 dB | 16.4 dB | 13.7 dB | 16.1 dB | transistors, R3 | open (slow) |
+| s21_forward, least 28 to 31 GHz | at least 15 dB | 15.7 dB | 10.9 dB | 15.9 dB | transistors, R3 | open (slow) |
+| s21_reverse, least 28 to 31 GHz | at least 15 dB | 15.7 dB | 10.9 dB | 15.9 dB | transistors, R3 | open (slow) |
+| s11, worst in band | at most -7 dB | -9.0 dB | -12.6 dB | -15.2 dB | transistors, R3 | met |
+| s22, worst in band | at most -7 dB | -9.0 dB | -12.6 dB | -15.2 dB | transistors, R3 | met |
+| flatness (stretch) | at most 1 dB | 0.72 dB | 3.97 dB | 0.76 dB | transistors, R3 | not met at slow |
+| isolation_mid, 29.5 GHz | at least 25 dB | 51.4 dB |  |  | transistors, R3 | met |
+| isolation_band, least in band | at least 18 dB | 47.6 dB | 44.3 dB | 49.6 dB | transistors, R3 | met |
+| isolation_mismatch, 20 samples at tt | at least 18 dB | 20 of 20 print a figure, 41.3 to 49.1 dB |  |  | transistors, R3 | met |
+| s11_mismatch (project row), 20 samples at tt | at most -7 dB | 20 of 20 print a figure, -10.9 to -3.1 dB |  |  | transistors, R3 | open |
+| s22_mismatch (project row), 20 samples at tt | at most -7 dB | 20 of 20 print a figure, -11.4 to -2.2 dB |  |  | transistors, R3 | open |
+| lone circulator antenna port S22 (no row) |  | -16.8 dB | -19.5 dB | -15.6 dB | transistors, R3 |  |
+| kick, decay ratio | at most 0.1 | 2.1e-08 | 1.1e-06 | 3.6e-08 | transistors, R3 | met |
+| kick_large (project row) | at most 0.1 | 3.5e-08 | 1.4e-07 | 7.0e-08 | transistors, R3 | met |
+| stability, least mu 1 to 60 GHz | at least 1 | 1.021 at 60 GHz | 1.022 at 1 GHz | 1.017 at 60 GHz | transistors, R3 | met |
+| startup, settling after 95 % supply | at most 5 us | 1.49 us | 1.57 us | 1.43 us | transistors, R3 | met |
+| nf_forward, 29.5 GHz | at most 9 dB | 15.8 dB | 17.3 dB | 15.0 dB | transistors, R3 | open |
+| nf_reverse, 29.5 GHz | at most 9 dB | 15.8 dB | 17.3 dB | 15.0 dB | transistors, R3 | open |
+| op1db_transistors (project row), output 1-dB point | at least -3 dBm at slow 85 C | -5.5 dBm | -4.9 dBm, -6.2 dBm at -20 C | -8.7 dBm at -20 C, -5.4 dBm at 85 C | transistors, R3 | open |
+| harmonic_port3 (project row), 59 GHz at port 3 | at most 1.5 mV | 3.10 mV | 3.42 mV | 3.24 mV | transistors, R3 | open |
+| compression_rise (project row), 3 dB past the 1-dB drive | at least 0 dB | 1.91 dB | 2.06 dB | 1.89 dB | transistors, R3 | met |
+| cutoff (project row), least collector current over its mean | at least 0.05 | 0.23 | 0.41 | 0.22 | transistors, R3 | met |
+| vce_peak, at the 1-dB drive | at most 1.6 V at fast |  |  | 1.463 V at -20 C, 1.406 V at 85 C | transistors, R3 | met |
+| saturation, Gm2 lower devices | at most 0.4 V at slow -20 C |  | 0.361 V |  | transistors, R3 | met |
+| supply_power, idle | at most 120 mW | 111.1 mW |  |  | transistors, R3 | met |
+| supply at the 1-dB drive (no row) |  | 112.0 mW | 137.6 mW | 94.6 mW | transistors, R3 |  |
 | ring_gain | at most -6 dB | | | | model, not built | open |
-| kick, decay ratio | at most 0.1 | 1.5e-7 | 4.1e-7 | 2.6e-7 | transistors, R1 | met |
-| kick_large (project's own row) | at most 0.1 | 1.12 | | | transistors, R1 | open |
-| stability, least mu 1 to 60 GHz | at least 1 | 1.061 | 1.061 | 1.061 | transistors, R1 | met |
-| startup, settling after 95 % supply | at most 5 us | 1.49 us | 1.57 us | 1.42 us | transistors, R1 | met |
-| nf_forward, 29.5 GHz | at most 9 dB | 18.2 dB | 20.3 dB | 16.6 dB | transistors, R1 | open |
-| nf_reverse | at most 9 dB | 18.2 dB | 20.3 dB | 16.6 dB | transistors, R1 | open |
 | op1db | at least -3 dBm at slow | | | | model, not built | open |
-| output 1-dB point, headroom bench (no row) | | not run | -11.3 dBm at -20 C | -19.0 dBm at -20 C, -18.5 dBm at 85 C | transistors, R1 | |
-| vce_peak, at the 1-dB drive | at most 1.6 V at fast | | | 1.435 V at -20 C, 1.495 V at 85 C | transistors, R1 | met |
-| saturation, Gm2 lower devices | at most 0.4 V at slow -20 C | | 0.418 V | | transistors, R1 | open |
-| supply_power, idle | at most 120 mW | 98.4 mW | | | transistors, R1 | met |
 | model_agreement | at most 1.0 dB | | | | model, not built | open |
 
-The headroom bench runs only at the corners and temperatures of its rows, so
-it gives no typical figure.
+The headroom bench finds the forward 1-dB drive at every corner and also runs
+at slow -20 C and fast 85 C, for the saturation and collector-emitter rows.
 
-Block gains at 29.5 GHz against the budget (typical):
+Block budget against the plan, at 29.5 GHz. Gains are those of a lone
+circulator between 50 ohm ports in the isolation bench (R3), so G23 is into
+50 ohm and not into the gain amplifier's input. Currents are each device's
+mean collector current in the headroom bench at the typical 1-dB drive (R3),
+and the peak is the largest peak signal current over bias at slow 85 C
+(design notes, "Transmit and node path current budget").
 
-| Block | Budget | tt | slow | fast | Source |
-|---|---|---|---|---|---|
-| qcirc port 1 to port 2 (G12) | 4.5 dB | 5.8 dB | 2.0 dB | 8.7 dB | lone circulator in the isolation bench, R1 |
-| qcirc port 2 to port 3 (G23) | 1.0 dB | 0.6 dB | -1.6 dB | 2.1 dB | lone circulator in the isolation bench, R1 |
-| gamp | 12.0 dB | 12.1 dB | 11.9 dB | 11.9 dB | `make tb CELL=gamp`, with the deck's corner lines set for slow and fast, R2 |
-| iref output at its searched code | 50 uA (PTAT) | 49.9 uA | 59.4 uA | 42.7 uA | whole-amplifier benches, R1 |
+| Block or device | Plan | tt | slow | fast | Current, plan at tt | Current, tt | Peak over bias, slow 85 C |
+|---|---|---|---|---|---|---|---|
+| qcirc port 1 to port 2 (G12, 50 ohm) | 5.0 / 4.5 / 5.5 dB | 2.5 dB | 1.4 dB | 2.8 dB | | | |
+| qcirc port 2 to port 3 (G23, into 50 ohm) | | -4.9 dB | -4.6 dB | -6.1 dB | | | |
+| whole amplifier S21, least in band | 17.0 / 15.5 / 18.0 dB | 15.7 dB | 10.9 dB | 15.9 dB | | | |
+| output pair | | | | | 16.1 mA tail | 14.0 mA tail | 0.56 |
+| Gm2 buffers | | | | | 2 x 2.7 mA | 2 x 2.0 mA | 0.49 |
+| cascodes (lower devices) | | | | | 2 x 4.0 mA | 2 x 4.3 mA | 0.59 |
+| common-base pair | | | | | 2 x 1.6 mA | 2 x 1.5 mA | 0.58 |
+| Gm1 input pair | | | | | 3.0 mA | 2.4 mA | 0.54 |
+| each gain amplifier, with its bias | | | | | 4.0 mA | 4.9 mA (`make tb CELL=gamp`) | 0.54 |
+| whole amplifier, idle | | | | | 120 mW | 111.1 mW | |
 
-The gain amplifier holds its gain within 0.5 dB over the corners, but the
-circulator's Gm1 and Gm2 gains spread by 7 dB and 3.7 dB, which takes the whole
-amplifier out of its window at both extremes. That spread, the Gm2 buffers'
-noise and the large-signal latch are the main open items of this cut.
+The gain holds its window at typical and fast but falls by about 3 dB at slow
+and tilts toward 28 GHz, the noise figure is far above the specification's
+9 dB, and the output 1-dB point at slow 85 C is 1.9 dB short of -3 dBm at
+111 mW. Each of these has three recorded attempts in the design notes.
 
 ![S-parameters at typical](doc/sparam_tt.png)
 
 The plot is generated by `make plots` (`doc/plots/sparam_wide.sp` and
 `doc/plots/plot_sparam.py`) from the transistor schematics at typical, after
-the same trim searches as the benches. The gain peaks near 22.8 GHz, below the
-band, and S11 and S22 rise to +1.8 dB near 20.5 GHz, where the cancellation
-trimmed at 29.5 GHz no longer holds (design notes, "Tuning below the band").
+the same trim searches as the benches. The gain peaks at 16.5 dB near
+29.3 GHz, and S11 and S22 stay below -2.5 dB from 10 to 50 GHz, with the
+largest values at the low end of the sweep and near 24 GHz (-3.4 dB).
 
 ## Ports
 
@@ -104,16 +125,16 @@ trimmed at 29.5 GHz no longer holds (design notes, "Tuning below the band").
 | ant_a, ant_b | RF | antenna ports, 50 ohm, AC coupled on chip, each with a 20 fF pad estimate |
 | vcc, gnd | supply | 1.5 V plus or minus 5 %; benches feed it through 0.3 nH and 0.2 ohm |
 | trim0 to trim3 | input | reference trim, static levels, trim3 the most significant bit; a high bit raises the current, code 8 is nominal |
-| ctrim_a0 to ctrim_a4, ctrim_b0 to ctrim_b4 | input | amplitude trim of each circulator, static levels; a higher code raises the dummy branch's share |
-| ptrim_a0 to ptrim_a3, ptrim_b0 to ptrim_b3 | input | phase trim of each circulator, static levels; a higher code adds capacitance on the dummy branch's cascode node, code 8 matches the antenna branch |
+| ctrim_a0 to ctrim_a5, ctrim_b0 to ctrim_b5 | input | amplitude trim of each circulator, static levels, bit 5 the most significant; a higher code raises the dummy copy's gain, code 32 matches the antenna copy |
+| ptrim_a0 to ptrim_a5, ptrim_b0 to ptrim_b5 | input | phase trim of each circulator, static levels, bit 5 the most significant; a higher code adds capacitance on the dummy copy's cascode middle node, code 32 matches the antenna copy |
 
 | Cell | Form | Ports |
 |---|---|---|
 | iref | xschem leaf | vcc gnd trim0 to trim3 ib_qa ib_qb ib_gf ib_gr |
-| qc_core | xschem leaf | p1 p2 p3 vcc gnd ib ctrim0 to ctrim4 ptrim0 to ptrim3, and the inner terminal of each coil |
+| qc_core | xschem leaf | p1 p2 p3 vcc gnd ib ctrim0 to ctrim5 ptrim0 to ptrim5, and the inner terminal of each coil (la ld e1 x1 e2 x2 c1 c2 c3 c4 et tx lbt lbb lot lob lct lcb lmt lmb ltr) |
 | gamp | xschem leaf | in out vcc gnd ib |
 | coil | SPICE model (`spice/coil.spice`) | two terminals, parameter l; Q = 15 at 29.5 GHz, 2 fF per 100 pH to ground |
-| qcirc | SPICE (`spice/qcirc.spice`) | p1 p2 p3 vcc gnd ib ctrim0 to ctrim4 ptrim0 to ptrim3 |
+| qcirc | SPICE (`spice/qcirc.spice`) | p1 p2 p3 vcc gnd ib ctrim0 to ctrim5 ptrim0 to ptrim5; qc_core with its coils, the port 3 coil and trap coil, and the antenna pad estimate |
 | pierelay | SPICE (`spice/pierelay.spice`) | ant_a ant_b vcc gnd, trim, ctrim and ptrim pins |
 
 ## Building and testing
@@ -131,11 +152,24 @@ failure stands in `signoff/pending`, the list of what is not met or not built.
 `make tb CELL=iref` runs a leaf cell's own deck from `xschem/tb`. CI runs
 `.ci/run`, which installs what it uses and calls `make test`.
 
-The Python code in `measure/` (a raw-file reader and the headroom bench's
-post-processing, with tests in `tests/`) needs numpy and pytest, and `make plots`
-needs matplotlib.
+`make -j4 crossings` runs the startup, isolation, stability and function
+benches once, outside CI, at the crossings that the specification's ranges
+allow beyond the three sign-off corners (`benches/crossings.toml`), and writes
+their figures to `build/crossings/summary.txt`. The results are recorded in
+the Crossings document.
+
+`python3 -m measure.noise_groups RUN_FOLDER [fwd|rev]` splits the noise
+bench's noise factor into groups (antenna, dummy, each buffer with its
+resistors, cascodes, dump and trims, port 3 coil and trap, gain amplifier,
+transmitting circulator, other) from the raw files that the bench writes into
+its run folder.
+
+The Python code in `measure/` (a raw-file reader, the headroom bench's
+post-processing and the noise grouping, with tests in `tests/`) needs numpy and
+pytest, and `make plots` needs matplotlib.
 
 ## Documents
 
-- `doc/design_review.rst`: the findings of the plan's reviews and what covers each.
-- `doc/design_notes.rst`: design failures met, with cause and fix.
+- `doc/design_review.rst`: the findings of the plan's reviews and of the first cut, and what covers each.
+- `doc/design_notes.rst`: design failures met, with cause and fix, the current budget and the recorded attempts.
+- `doc/crossings.rst`: the benches run at the crossings of the specification's ranges.
