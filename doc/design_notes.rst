@@ -221,8 +221,9 @@ typical, and the amplifier's 205 ohm input then left the node at a loaded Q
 near 6. The forward gain came out narrow, with a least S21 of 4.3 dB in band at
 typical. The gain amplifier's first stage is now a shunt-feedback stage of six
 units whose input real part (about 55 ohm at the node) comes from its own
-feedback, and the port 3 coil was lowered from 100 to 86 pH. The node's Q is
-about 3 at every corner in the cell's own harness. Stage 2 was then retuned
+feedback, and the port 3 coil was lowered from 100 to 86 pH. In the cell's own
+harness the node's loaded Q is 2.4 to 3.1 from omega C R and 3.9 to 4.3 from
+the 3 dB width over the three corners. Stage 2 was then retuned
 (emitter coil 758 to 470 pH, collector coil 972 to 850 pH, stage 1 collector
 coil 1016 to 950 pH) to bring the band back to its centre and the gain up by
 about 3.5 dB.
@@ -579,3 +580,47 @@ circulator (qcirc_a).
 The cascodes dominate. At typical their upper devices give 7.5 and their
 lower devices 5.2 of the 15.8, and the buffers' 150 pH collector coils give
 2.4 of each buffer group's 4.2.
+
+Second harmonic at port 3, attempts
+-----------------------------------
+
+The project's row allows 1.5 mV of 59 GHz at each port 3 at the 1-dB drive,
+and the design as built gives 3.1 to 3.4 mV (README, results table). The
+59 GHz at port 3 comes from the common-mode second harmonic on the antenna and
+dummy nodes, which the two Gm2 copies add. The attempts on that source were
+made on the transmit path alone, in its own harness at slow 85 C at the
+transmit swing, while it was designed, and the figures are the 59 GHz on the
+antenna and dummy nodes together:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - 59 GHz on the nodes
+     - Outcome
+   * - (before)
+     - output tail coil 400 pH
+     - 4.2 mV
+     -
+   * - 1
+     - output tail coil 800 pH
+     - 3.5 mV
+     - Not taken: its dc drop pushed the NMOS tail toward triode and cost
+       1 mA at slow.
+   * - 2
+     - series trap of 20 fF from each node to a 180 pH coil to ground
+     - 3.9 mV
+     - Not taken.
+   * - 3
+     - 800 pH coil in the Gm1 tail
+     - second harmonic on the Gm1 collectors 6 % lower
+     - Not taken: it moved the node balance to +0.6 dB and 3.5 degrees.
+
+With an ideal output tail the level rose to 4.4 mV, so the path is the second
+harmonic that the single-ended Gm1 drive leaves in common mode on the Gm1
+collectors, coupled to the nodes through the output pair's collector-base and
+neutralization capacitors. The series trap on each port 3 is what was kept.
+The row stays open. No attempt was made yet on the whole amplifier, and none on
+the S11 and S22 of the mismatch samples, whose echo follows from 41 to 49 dB of
+isolation in band against 2 x 16 dB of gain (design review P3).

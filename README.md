@@ -44,7 +44,9 @@ and the reference current, and prints no figure when the current is more than
 
 All figures come from transistor-level simulation of the schematics (no
 layout is extracted yet) in run R3, `signoff run signoff/pierelay.toml` on the
-sources of this revision on 2026-12-21. The mismatch rows run 20 samples at
+sources of this revision on 2026-12-21. `.ci/run` on a clean clone of the
+same sources gave the same 27 figures in its sign-off report, in 27 minutes on
+8 cores. The mismatch rows run 20 samples at
 typical, each with its own trim searches. The model rows wait for the cascade
 model. "met" and "open" refer to the specification's limit or the project's
 own row; an open row stands in `signoff/pending`.
