@@ -16,7 +16,7 @@ from measure import raw
 BOLTZMANN = 1.380649e-23
 
 # receiving circulator, its gain amplifier and the transmitting circulator
-DIRECTIONS = {"fwd": ("xqa", "xgf", "xqb", "ant_b"), "rev": ("xqb", "xgr", "xqa", "ant_a")}
+DIRECTIONS = {"fwd": ("xqa", "xgf", "xqb"), "rev": ("xqb", "xgr", "xqa")}
 
 # device names inside the receiving circulator, first match wins
 GROUPS = [
@@ -44,7 +44,7 @@ def device_of(name, names):
 
 
 def group_of(device, direction):
-    receive, gain, transmit, _ = DIRECTIONS[direction]
+    receive, gain, transmit = DIRECTIONS[direction]
     parts = device.split(".")
     if len(parts) < 2 or parts[0] != "xdut":
         return "other"
