@@ -4,10 +4,12 @@ CELLS := iref qc_core gamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/pierelay.toml
+CORE := signoff/qc_core.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlists test sim tb unit plots crossings clean
+.PHONY: all netlists layout extract test sim tb unit plots crossings clean
 
 all: netlists
 	signoff sim $(CONFIG) function --corner tt
@@ -22,6 +24,27 @@ build/xschem/%.spice: xschem/%.sch xschem/coil.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/xschem/$*.log; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "$@: a device symbol was not found"; exit 1; }
 
+# the circulator core: kit PCells, then the Magic script that places and wires them
+layout: build/layout/qc_core.gds
+
+build/layout/devices/done: layout/devices.py
+	@mkdir -p build/layout/devices
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devices.py -rd out=build/layout/devices
+	touch $@
+
+build/layout/qc_core.gds: layout/qc_core.tcl build/layout/devices/done
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qc_core.tcl > build/layout/magic.log 2>&1
+	@! grep -E 'has no wiring|Error|error' build/layout/magic.log || { echo "magic: see build/layout/magic.log"; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# capacitance-only extraction; its MOS fingers merged for the benches (Magic's wiring capacitance kept whole)
+extract: build/layout/qc_core.pex.spice
+
+build/layout/qc_core.pex.spice: build/layout/qc_core.gds build/xschem/qc_core.spice layout/merge_fingers.py
+	signoff extract $(CORE) qc_core
+	python3 layout/merge_fingers.py build/extracted/qc_core.spice $@
+
 # the same netlist with its top subcircuit restored, for the cells' own decks
 build/xschem/%.sub.spice: build/xschem/%.spice
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*+/+/; s/^\*\*\.ends/.ends/' $< > $@
@@ -35,13 +58,15 @@ tb: build/xschem/$(CELL).sub.spice
 unit:
 	python3 -m pytest -q tests
 
-test: netlists unit
+test: netlists extract unit
+	signoff run $(CORE) | tee build/signoff_core.log
 	signoff run $(CONFIG) | tee build/signoff.log
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
-sim: netlists
+sim: netlists extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI: make -j4 crossings

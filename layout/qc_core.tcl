@@ -129,23 +129,26 @@ proc unitrow {units} {
 
     # rail bands
     if {[llength $en] == 1} {
-        set ey([lindex $en 0]) {-1.9 1.9}
-    } else {
+        set ey([lindex $en 0]) {-0.7 0.7}
+    } elseif {[info exists railw([lindex $en 0])]} {
         set ey([lindex $en 0]) {0.15 1.95}
         set ey([lindex $en 1]) {-1.95 -0.15}
+    } else {
+        set ey([lindex $en 0]) {0.25 0.75}
+        set ey([lindex $en 1]) {-0.75 -0.25}
     }
     set y 2.4
     foreach net $cn {
         set rw [expr {[info exists railw($net)] ? $railw($net) : 0.6}]
         set cy($net) [list $y [expr {$y + $rw}]]
-        set y [expr {$y + $rw + 0.4}]
+        set y [expr {$y + $rw + 1.0}]
     }
     set top [expr {max($y, 3.78)}]
     set y -2.4
     foreach net $bn {
         set rw [expr {[info exists railw($net)] ? $railw($net) : 0.6}]
         set by($net) [list [expr {$y - $rw}] $y]
-        set y [expr {$y - $rw - 0.4}]
+        set y [expr {$y - $rw - 1.0}]
     }
     set bottom [expr {min($y, -3.33)}]
 
@@ -369,7 +372,7 @@ proc nets {half} {
 }
 
 # rows next to the axis: output pair, buffers and cascode lower devices, own and partner units alternating
-proc row1 {} {
+proc row1 {half} {
     global N
     set units {}
     for {set k 0} {$k < 6} {incr k} {
@@ -389,7 +392,7 @@ proc row1 {} {
     ptap
 }
 
-proc row2 {} {
+proc row2 {half} {
     global N
     set units {}
     for {set k 0} {$k < 14} {incr k} { lappend units [list $N(x)QD_$k vcc $N(vd) $N(m)] }
@@ -402,7 +405,7 @@ proc row2 {} {
     ptap
 }
 
-proc row3 {} {
+proc row3 {half} {
     global N
     set units {}
     for {set k 0} {$k < 16} {incr k} { lappend units [list $N(x)QU_$k p3 vbu $N(m)] }
@@ -413,12 +416,22 @@ proc row3 {} {
     ptap
 }
 
-# gm2 capacitors
-proc row4 {} {
+# capacitors and resistors on the radio-frequency nodes, next to the rows that they serve
+proc rowrf {half} {
     global N
+    cap cm_26 $N(x)Cant 26 $N(q) [expr {$half eq "top" ? "p2" : "dp"}]
+    cap cm_n $N(x)Cn 2.45 $N(q) $N(cqp)
     cap cm_25 $N(x)Cin 25.765 $N(q) $N(b)
-    cap cm_big $N(x)Ce 36.46 $N(eb) $N(lb)
+    res rp_n $N(x)Rn 4 1.195 rb $N(b)
     cap cm_25 $N(x)Cc 25.765 $N(lo) $N(gl)
+    res rp_cg $N(x)Rc 0.5 7.51 rc $N(gl)
+    cap cm_big $N(x)Ce 36.46 $N(eb) $N(lb)
+    res rp_eb $N(x)Re 4 2.35 $N(eb) $N(lb)
+}
+
+# gm2 capacitors
+proc row4 {half} {
+    global N
     cap cm_big $N(x)Cm 36.46 $N(m) $N(lm)
     cap cm_big $N(x)Cd 36.46 $N(vd) vcc
     for {set k 0} {$k < 6} {incr k} {
@@ -428,11 +441,8 @@ proc row4 {} {
 }
 
 # gm2 resistors, phase switches and the dump string
-proc row5 {} {
+proc row5 {half} {
     global N
-    res rp_n $N(x)Rn 4 1.195 rb $N(b)
-    res rp_eb $N(x)Re 4 2.35 $N(eb) $N(lb)
-    res rp_cg $N(x)Rc 0.5 7.51 rc $N(gl)
     for {set k 0} {$k < 6} {incr k} {
         set wf [lindex {1.56 3.12 6.24 12.48 24.96 49.92} $k]
         mos n nm_phase$k $N(x)Mp$k $wf 0.13 2 $N(p$k) $N(pg$k) gnd
@@ -474,8 +484,6 @@ proc row6 {half} {
 
 proc row7 {half} {
     global N
-    cap cm_26 $N(x)Cant 26 $N(q) [expr {$half eq "top" ? "p2" : "dp"}]
-    cap cm_n $N(x)Cn 2.45 $N(q) $N(cqp)
     if {$half eq "top"} {
         cap cm_18 XCin 18 p1 s1
         cap cm_36 XCx1 36 x1 gnd
@@ -579,24 +587,27 @@ array set trackw {
     vcc 6 gnd 6 tx 7.5 et 7.5 e5 4 e6 4 la 4 ld 4 t3 1 c1 0.8 c2 0.8 e1 0.8 e2 0.8
     mt 2 mb 2 lct 2 lcb 2 lot 1 lob 1 ebt 1 ebb 1 lbt 1 lbb 1 p3 1.5 e3 0.6 e4 0.6
 }
-array set railw {la 1.8 ld 1.8}
+array set railw {la 1.8 ld 1.8 e5 1.8 e6 1.8}
 set trunkw(vcc) 16
 set trunkw(gnd) 16
 
-# ports, led to the top (antenna half) or bottom edge on metal4
+# ports, on the left edge: metal3 from the trunk across a row's band, where the trunk area has no metal3
 set ports {p1 p2 p3 vcc gnd ib ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 ctrim5 ptrim0 ptrim1 ptrim2 ptrim3
     ptrim4 ptrim5 la ld e1 x1 e2 x2 c1 c2 c3 c4 et tx lbt lbb lot lob lct lcb lmt lmb ltr}
-set bottom_ports {ld e2 x2 c2 c4 lbb lob lcb lmb ib ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 ctrim5
-    ptrim0 ptrim1 ptrim2 ptrim3 ptrim4 ptrim5 tx ltr}
 
-# trunks nearest the array first: the radio-frequency nets
+# trunks nearest the array first: the radio-frequency nets; the supplies last, on the edge
 set trunk_order {la ld e5 e6 c3 c4 lot lob bt bb ebt ebb glt glb mt mb lct lcb p3 vbu lbt lbb lmt lmb
     vdt vdb et tx}
+set trunk_last {vcc gnd}
+
+# rows from the axis outwards
+set order {row1 rowrf row6 row2 row3 row4 row7 row5 row8 row9 row10}
 
 proc rows {half} {
+    global order
     nets $half
-    foreach k {1 2 3 4 5} { set ::row $half,$k; set ::cursor 0; uplevel #0 [list row$k] }
-    foreach k {6 7 8 9 10} { set ::row $half,$k; set ::cursor 0; uplevel #0 [list row$k $half] }
+    set k 0
+    foreach name $order { set ::row $half,[incr k]; set ::cursor 0; uplevel #0 [list $name $half] }
 }
 
 proc unique {items} {
@@ -606,7 +617,7 @@ proc unique {items} {
 }
 
 # measure every row, then stack rows and channels away from the axis
-set nrows 10
+set nrows [llength $order]
 foreach half {top bot} {
     for {set k 1} {$k <= $nrows} {incr k} {
         set rowlo($half,$k) 0.0
@@ -626,7 +637,7 @@ foreach half {top bot} {
             foreach net [unique $stubs($half,$r,$side)] {
                 if {![info exists trackw($net)]} { set trackw($net) 0.5 }
                 set trackmid($half,$r,$side,$net) [expr {$y + $trackw($net) / 2.0}]
-                set y [expr {$y + $trackw($net) + 0.45}]
+                set y [expr {$y + $trackw($net) + ($net in $::trunk_order ? 1.2 : 0.45)}]
             }
         }
         set y [expr {$y + 0.6}]
@@ -647,7 +658,7 @@ foreach half {top bot} {
         set row $half,$k
         set base $rowbase($row)
         set cursor 0
-        if {$k <= 5} { row$k } else { row$k $half }
+        [lindex $order [expr {$k - 1}]] $half
     }
 }
 
@@ -663,14 +674,14 @@ foreach net [lsort [array names tracks]] {
     if {[llength $tracks($net)] > 1 || $net in $ports} { lappend trunk_nets $net }
 }
 set ordered [concat [lmap n $trunk_order {expr {$n in $trunk_nets ? $n : [continue]}}] \
-    [lmap n $trunk_nets {expr {$n in $trunk_order ? [continue] : $n}}]]
+    [lmap n $trunk_nets {expr {$n in $trunk_order || $n in $trunk_last ? [continue] : $n}}] $trunk_last]
 set x -2.0
 foreach net $ordered {
     set w [expr {[info exists trunkw($net)] ? $trunkw($net) : $trackw($net)}]
     set trunk($net) [list [expr {$x - $w}] $x]
-    set x [expr {$x - $w - 0.6}]
+    set x [expr {$x - $w - ($net in $trunk_order ? 2.0 : 0.6)}]
 }
-set left [expr {$x - 1.0}]
+set left [expr {$x + 0.6}]
 
 foreach net [array names tracks] {
     set ylo 1e9
@@ -691,22 +702,60 @@ foreach net [array names tracks] {
         set yhi [expr {max($yhi, $ym + $h)}]
     }
     if {![info exists trunk($net)]} continue
+    set span($net) [list $ylo $yhi]
+}
+
+# pin slots: row bands, 1 um apart
+set bands {}
+foreach half {top bot} {
+    set s [expr {$half eq "top" ? 1 : -1}]
+    for {set k 1} {$k <= $nrows} {incr k} {
+        set a [expr {$s * ($rowbase($half,$k) + $rowlo($half,$k) + 0.6)}]
+        set b [expr {$s * ($rowbase($half,$k) + $rowhi($half,$k) - 0.6)}]
+        lappend bands [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+    }
+}
+foreach band $bands { set used($band) 0 }
+foreach net $ordered {
     lassign $trunk($net) t1 t2
-    if {$net in $ports} {
-        if {$net in $bottom_ports} {
-            set ylo [expr {-$edge(bot)}]
-            set pin [list [expr {-$edge(bot)}] [expr {-$edge(bot) + 1.5}]]
-        } else {
-            set yhi $edge(top)
-            set pin [list [expr {$edge(top) - 1.5}] $edge(top)]
-        }
+    lassign $span($net) ylo yhi
+    if {$net eq "vcc"} {
+        set yhi $edge(top)
         rect metal4 $t1 $ylo $t2 $yhi
-        box [f $t1]um [f [lindex $pin 0]]um [f $t2]um [f [lindex $pin 1]]um
+        box [f $t1]um [f [expr {$yhi - 2.0}]]um [f $t2]um [f $yhi]um
         label $net FreeSans 0.5 0 0 0 c metal4
         port make
-    } else {
-        rect metal4 $t1 $ylo $t2 $yhi
+        continue
     }
+    if {$net eq "gnd"} {
+        rect metal4 $t1 $ylo $t2 $yhi
+        set ym [expr {($ylo + $yhi) / 2.0}]
+        box [f $t1]um [f $ym]um [f [expr {$t1 + 1.0}]]um [f [expr {$ym + 2.0}]]um
+        label $net FreeSans 0.5 0 0 0 c metal4
+        port make
+        continue
+    }
+    if {$net in $ports} {
+        set centre [expr {($ylo + $yhi) / 2.0}]
+        set best ""
+        foreach band $bands {
+            lassign $band a b
+            if {$a + $used($band) * 1.0 + 0.6 > $b} continue
+            set d [expr {abs(($a + $b) / 2.0 - $centre)}]
+            if {$best eq "" || $d < $bestd} { set best $band; set bestd $d }
+        }
+        lassign $best a b
+        set yp [expr {$a + $used($best) * 1.0}]
+        incr used($best)
+        rect metal3 $left $yp $t2 [expr {$yp + 0.6}]
+        rect via3 $t1 $yp $t2 [expr {$yp + 0.6}]
+        set ylo [expr {min($ylo, $yp)}]
+        set yhi [expr {max($yhi, $yp + 0.6)}]
+        box [f $left]um [f $yp]um [f [expr {$left + 1.0}]]um [f [expr {$yp + 0.6}]]um
+        label $net FreeSans 0.3 0 0 0 c metal3
+        port make
+    }
+    rect metal4 $t1 $ylo $t2 $yhi
 }
 foreach net $ports {
     if {![info exists trunk($net)]} { puts stderr "port $net has no wiring" }
