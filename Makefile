@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlists layout extract test sim tb unit plots crossings clean
+.PHONY: all netlists layout extract layout-png test sim tb unit plots crossings clean
 
 all: netlists
 	signoff sim $(CONFIG) function --corner tt
@@ -87,6 +87,11 @@ plots: build/xschem/iref.sub.spice build/xschem/qc_core.sub.spice build/xschem/g
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/plots/
 	cd build/plots && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/doc/plots/sparam_wide.sp > sparam_wide.log
 	python3 doc/plots/plot_sparam.py build/plots/sparam_wide.txt doc/sparam_tt.png
+
+# the drawn core's picture, doc/qc_core_layout.png
+layout-png: build/layout/qc_core.gds
+	klayout -zz -r doc/plots/layout_png.py -rd gds=build/layout/qc_core.gds \
+		-rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=doc/qc_core_layout.png
 
 clean:
 	rm -rf build spec

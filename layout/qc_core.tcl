@@ -595,9 +595,11 @@ set trunkw(gnd) 16
 set ports {p1 p2 p3 vcc gnd ib ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 ctrim5 ptrim0 ptrim1 ptrim2 ptrim3
     ptrim4 ptrim5 la ld e1 x1 e2 x2 c1 c2 c3 c4 et tx lbt lbb lot lob lct lcb lmt lmb ltr}
 
-# trunks nearest the array first: the radio-frequency nets; the supplies last, on the edge
-set trunk_order {la ld e5 e6 c3 c4 lot lob bt bb ebt ebb glt glb mt mb lct lcb p3 vbu lbt lbb lmt lmb
-    vdt vdb et tx}
+# radio-frequency nets run on trunks left of the rows, their ports on the left edge; bias and supply nets
+# on trunks right of the rows, their ports on the right edge
+set rf_inner {bt bb ebt ebb glt glb mt mb e5 e6 e3 e4 t3 s1 dp}
+set rf_ports {la ld c3 c4 lot lob lct lcb p3 lbt lbb lmt lmb c1 c2 e1 e2 x1 x2 p1 p2 et tx ltr}
+set trunk_order [concat $rf_inner $rf_ports]
 set trunk_last {vcc gnd}
 
 # rows from the axis outwards
@@ -607,7 +609,12 @@ proc rows {half} {
     global order
     nets $half
     set k 0
-    foreach name $order { set ::row $half,[incr k]; set ::cursor 0; uplevel #0 [list $name $half] }
+    foreach name $order {
+        set ::row $half,[incr k]
+        set ::cursor 0
+        uplevel #0 [list $name $half]
+        set ::rowend($::row) $::cursor
+    }
 }
 
 proc unique {items} {
@@ -673,15 +680,28 @@ set trunk_nets {}
 foreach net [lsort [array names tracks]] {
     if {[llength $tracks($net)] > 1 || $net in $ports} { lappend trunk_nets $net }
 }
-set ordered [concat [lmap n $trunk_order {expr {$n in $trunk_nets ? $n : [continue]}}] \
-    [lmap n $trunk_nets {expr {$n in $trunk_order || $n in $trunk_last ? [continue] : $n}}] $trunk_last]
+set xmax 0
+foreach key [array names rowend] { set xmax [expr {max($xmax, $rowend($key))}] }
 set x -2.0
-foreach net $ordered {
+foreach net [concat $rf_inner $rf_ports] {
+    if {$net ni $trunk_nets} continue
     set w [expr {[info exists trunkw($net)] ? $trunkw($net) : $trackw($net)}]
     set trunk($net) [list [expr {$x - $w}] $x]
-    set x [expr {$x - $w - ($net in $trunk_order ? 2.0 : 0.6)}]
+    set x [expr {$x - $w - 1.2}]
 }
-set left [expr {$x + 0.6}]
+set left [expr {$x + 0.2}]
+set x [expr {$xmax + 2.0}]
+set dc_nets [lmap n $trunk_nets {expr {$n in $trunk_order || $n in $trunk_last ? [continue] : $n}}]
+set dc_nets [concat [lmap n $dc_nets {expr {$n in $ports ? [continue] : $n}}] \
+    [lmap n $dc_nets {expr {$n in $ports ? $n : [continue]}}] $trunk_last]
+foreach net $dc_nets {
+    if {$net ni $trunk_nets} continue
+    set w [expr {[info exists trunkw($net)] ? $trunkw($net) : $trackw($net)}]
+    set trunk($net) [list $x [expr {$x + $w}]]
+    set x [expr {$x + $w + 0.6}]
+}
+set right [expr {$x - 0.6}]
+set ordered [concat $trunk_order $dc_nets]
 
 foreach net [array names tracks] {
     set ylo 1e9
@@ -694,7 +714,8 @@ foreach net [array names tracks] {
         lassign $trackx($key) x1 x2
         if {[info exists trunk($net)]} {
             lassign $trunk($net) t1 t2
-            set x1 $t1
+            set x1 [expr {min($x1, $t1)}]
+            set x2 [expr {max($x2, $t2)}]
             rect via3 $t1 [expr {$ym - $h}] $t2 [expr {$ym + $h}]
         }
         rect metal3 $x1 [expr {$ym - $h}] $x2 [expr {$ym + $h}]
@@ -715,8 +736,12 @@ foreach half {top bot} {
         lappend bands [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
     }
 }
-foreach band $bands { set used($band) 0 }
+foreach band $bands {
+    set used(left,$band) 0
+    set used(right,$band) 0
+}
 foreach net $ordered {
+    if {![info exists trunk($net)]} continue
     lassign $trunk($net) t1 t2
     lassign $span($net) ylo yhi
     if {$net eq "vcc"} {
@@ -730,30 +755,36 @@ foreach net $ordered {
     if {$net eq "gnd"} {
         rect metal4 $t1 $ylo $t2 $yhi
         set ym [expr {($ylo + $yhi) / 2.0}]
-        box [f $t1]um [f $ym]um [f [expr {$t1 + 1.0}]]um [f [expr {$ym + 2.0}]]um
+        box [f [expr {$t2 - 1.0}]]um [f $ym]um [f $t2]um [f [expr {$ym + 2.0}]]um
         label $net FreeSans 0.5 0 0 0 c metal4
         port make
         continue
     }
     if {$net in $ports} {
+        set side [expr {$net in $trunk_order ? "left" : "right"}]
         set centre [expr {($ylo + $yhi) / 2.0}]
         set best ""
         foreach band $bands {
             lassign $band a b
-            if {$a + $used($band) * 1.0 + 0.6 > $b} continue
+            if {$a + $used($side,$band) * 1.0 + 0.6 > $b} continue
             set d [expr {abs(($a + $b) / 2.0 - $centre)}]
             if {$best eq "" || $d < $bestd} { set best $band; set bestd $d }
         }
         lassign $best a b
-        set yp [expr {$a + $used($best) * 1.0}]
-        incr used($best)
-        rect metal3 $left $yp $t2 [expr {$yp + 0.6}]
+        set yp [expr {$a + $used($side,$best) * 1.0}]
+        incr used($side,$best)
+        if {$side eq "left"} {
+            rect metal3 $left $yp $t2 [expr {$yp + 0.6}]
+            box [f $left]um [f $yp]um [f [expr {$left + 1.0}]]um [f [expr {$yp + 0.6}]]um
+        } else {
+            rect metal3 $t1 $yp $right [expr {$yp + 0.6}]
+            box [f [expr {$right - 1.0}]]um [f $yp]um [f $right]um [f [expr {$yp + 0.6}]]um
+        }
+        label $net FreeSans 0.3 0 0 0 c metal3
+        port make
         rect via3 $t1 $yp $t2 [expr {$yp + 0.6}]
         set ylo [expr {min($ylo, $yp)}]
         set yhi [expr {max($yhi, $yp + 0.6)}]
-        box [f $left]um [f $yp]um [f [expr {$left + 1.0}]]um [f [expr {$yp + 0.6}]]um
-        label $net FreeSans 0.3 0 0 0 c metal3
-        port make
     }
     rect metal4 $t1 $ylo $t2 $yhi
 }
