@@ -166,20 +166,21 @@ proc unitrow {units} {
         lassign $cy($net) ya yb
         set xe $exit($net,up)
         rect metal4 $xe $ya $x1 $yb
-        stub $net up $xe [expr {$xe + 1.8}] $ya m4
+        stub $net up $xe [expr {$xe + max(0.8, $yb - $ya)}] $ya m4
     }
     foreach net $en {
         lassign $ey($net) ya yb
         set xe $exit($net,up)
         rect metal3 $xe $ya [expr {$x1 - 2.4}] $yb
-        rect via3 $xe $ya [expr {$xe + 1.8}] $yb
-        stub $net up $xe [expr {$xe + 1.8}] $ya m4
+        set ew [expr {min(1.8, max(0.8, $yb - $ya))}]
+        rect via3 $xe $ya [expr {$xe + $ew}] $yb
+        stub $net up $xe [expr {$xe + $ew}] $ya m4
     }
     foreach net $bn {
         lassign $by($net) ya yb
         set xe $exit($net,down)
         rect metal4 $xe $ya $x1 $yb
-        stub $net down $xe [expr {$xe + 1.8}] $yb m4
+        stub $net down $xe [expr {$xe + max(0.8, $yb - $ya)}] $yb m4
     }
 
     # units
@@ -282,7 +283,7 @@ proc cap {cell name side top bottom} {
 }
 
 # MOS from the kit PCell, fingers along y: sources down, drains up, gate bar on top, tie strip on the left
-proc mos {type cell name wf l ng d g s} {
+proc mos {type cell name wf l ng d g s {flip 0}} {
     global cursor
     set p [expr {$l + 0.38}]
     set x [expr {$cursor + 3.2}]
@@ -297,14 +298,15 @@ proc mos {type cell name wf l ng d g s} {
         set xs [expr {$x + 0.07 + $k * $p}]
         set x1 [expr {$xs - 0.12}]
         set x2 [expr {$xs + 0.28}]
-        if {$k % 2} {
+        set net [expr {$k % 2 ? $d : $s}]
+        if {($k % 2) != $flip} {
             rect metal1 $x1 [expr {$wf - 0.45}] $x2 $wf
             rect via1 $x1 [expr {$wf - 0.45}] $x2 $wf
-            stub $d up $x1 $x2 [expr {$wf - 0.45}]
+            stub $net up $x1 $x2 [expr {$wf - 0.45}]
         } else {
             rect metal1 $x1 0 $x2 0.45
             rect via1 $x1 0 $x2 0.45
-            stub $s down $x1 $x2 0
+            stub $net down $x1 $x2 0
         }
     }
     set tie [string map {. p} [format %g $wf]]
@@ -360,8 +362,8 @@ proc nets {half} {
         set N(p$k) p$o$k
         set N(s$k) s$o$k
         if {$half eq "top"} {
-            set N(pg$k) [expr {$k == 5 ? "vcc" : "gnd"}]
-            set N(sg$k) [expr {$k == 5 ? "vcc" : "gnd"}]
+            set N(pg$k) vcc
+            set N(sg$k) [expr {$k >= 4 ? "vcc" : "gnd"}]
         } else {
             set N(pg$k) ptrim$k
             set N(sg$k) ctrim$k
@@ -374,6 +376,18 @@ proc nets {half} {
 # rows next to the axis: output pair, buffers and cascode lower devices, own and partner units alternating
 proc row1 {half} {
     global N
+    # Gm1 pair and its tail beside the output pair, so that the tail node stays small
+    if {$half eq "top"} {
+        npn4 XQt3 t3 bt3 et3
+        unitrow {{XQ3_1 c3 c1 e3} {XQ3_2 c3 c1 e3} {XQ3_3 c3 c1 e3} {XQ3_4 c3 c1 e3}}
+        res rp_e3 XRe3 8 1.98 t3 e3
+        res rp_l3 XRl3 4 2.04 c3 vcc
+    } else {
+        advance 12.25 1.0
+        unitrow {{XQ4_1 c4 c2 e4} {XQ4_2 c4 c2 e4} {XQ4_3 c4 c2 e4} {XQ4_4 c4 c2 e4}}
+        res rp_e3 XRe4 8 1.98 t3 e4
+        res rp_l3 XRl4 4 2.04 c4 vcc
+    }
     set units {}
     for {set k 0} {$k < 6} {incr k} {
         lappend units [expr {$k % 2 ? [list $N(x)Q6_$k $N(qp) $N(cqp) $N(eqp)] : [list $N(x)Q5_$k $N(q) $N(cq) $N(eq)]}]
@@ -421,6 +435,13 @@ proc rowrf {half} {
     global N
     cap cm_26 $N(x)Cant 26 $N(q) [expr {$half eq "top" ? "p2" : "dp"}]
     cap cm_n $N(x)Cn 2.45 $N(q) $N(cqp)
+    # the dummy node's pad replica and rppd; the antenna half keeps their space free
+    if {$half eq "bot"} {
+        cap cm_pad XCdp 3.65 gnd dp
+        res rp_dum XRdum 10 1.715 dp gnd
+    } else {
+        advance [expr {3.65 + 1.2 + 1.6 + 10 + 0.4 + 1.0}]
+    }
     cap cm_25 $N(x)Cin 25.765 $N(q) $N(b)
     res rp_n $N(x)Rn 4 1.195 rb $N(b)
     cap cm_25 $N(x)Cc 25.765 $N(lo) $N(gl)
@@ -434,18 +455,17 @@ proc row4 {half} {
     global N
     cap cm_big $N(x)Cm 36.46 $N(m) $N(lm)
     cap cm_big $N(x)Cd 36.46 $N(vd) vcc
-    for {set k 0} {$k < 6} {incr k} {
-        set side [lindex {1.555 2.22 3.165 4.5 6.39 9.06} $k]
-        cap cm_p$k $N(x)Cp$k $side $N(m) $N(p$k)
-    }
 }
 
 # gm2 resistors, phase switches and the dump string
 proc row5 {half} {
     global N
+    # phase bank: each capacitor beside its switch, whose drain leaves downwards with the bottom plate
     for {set k 0} {$k < 6} {incr k} {
+        set side [lindex {1.555 2.22 3.165 4.5 6.39 9.06} $k]
         set wf [lindex {1.56 3.12 6.24 12.48 24.96 49.92} $k]
-        mos n nm_phase$k $N(x)Mp$k $wf 0.13 2 $N(p$k) $N(pg$k) gnd
+        cap cm_p$k $N(x)Cp$k $side $N(m) $N(p$k)
+        mos n nm_phase$k $N(x)Mp$k $wf 0.13 2 $N(p$k) $N(pg$k) gnd 1
     }
     set from vcc
     for {set k 0} {$k < 6} {incr k} {
@@ -465,19 +485,14 @@ proc row6 {half} {
     global N
     if {$half eq "top"} {
         unitrow {{XQ1_1 c1 bcb e1} {XQ1_2 c1 bcb e1}}
-        unitrow {{XQ3_1 c3 c1 e3} {XQ3_2 c3 c1 e3} {XQ3_3 c3 c1 e3} {XQ3_4 c3 c1 e3}}
         res rp_s1 XRs1 4 2.275 s1 e1
         res rp_e1 XRe1 4 2.335 gnd x1
         res rp_c1 XRc1 4 2.81 c1 vcc
-        res rp_e3 XRe3 8 1.98 t3 e3
-        res rp_l3 XRl3 4 2.04 c3 vcc
     } else {
         unitrow {{XQ2_1 c2 bcb e2} {XQ2_2 c2 bcb e2}}
-        unitrow {{XQ4_1 c4 c2 e4} {XQ4_2 c4 c2 e4} {XQ4_3 c4 c2 e4} {XQ4_4 c4 c2 e4}}
-        res rp_dum XRdum 10 1.715 gnd dp
+        advance 5.4
         res rp_e1 XRe2 4 2.335 gnd x2
-        res rp_e3 XRe4 8 1.98 t3 e4
-        res rp_l3 XRl4 4 2.04 c4 vcc
+        advance 5.4
     }
     res rp_e5 $N(x)Re5 40 0.81 et $N(eq)
 }
@@ -488,7 +503,6 @@ proc row7 {half} {
         cap cm_18 XCin 18 p1 s1
         cap cm_36 XCx1 36 x1 gnd
     } else {
-        cap cm_pad XCdp 3.65 dp gnd
         cap cm_36 XCx2 36 x2 gnd
         cap cm_26 XCc2 26 c2 gnd
     }
@@ -497,7 +511,6 @@ proc row7 {half} {
 # shared bias: tail source and gm2 references above, master mirror and common-base bias below
 proc row8 {half} {
     if {$half eq "top"} {
-        npn4 XQt3 t3 bt3 et3
         res rp_t3 XRt3 10 0.695 gnd et3
         res rp_bt3 XRbt3 0.5 1.675 bt3 rt3
         npn XQr3 rt3 br3 er3
@@ -583,13 +596,13 @@ proc row10 {half} {
 }
 
 # track and trunk widths (um) from the kit's 2 mA/um for metal2 to metal5, rated at 105 C
+# a track carries one row's share, a trunk and its port the whole net's current
 array set trackw {
-    vcc 6 gnd 6 tx 7.5 et 7.5 e5 4 e6 4 la 4 ld 4 t3 1 c1 0.8 c2 0.8 e1 0.8 e2 0.8
-    mt 2 mb 2 lct 2 lcb 2 lot 1 lob 1 ebt 1 ebb 1 lbt 1 lbb 1 p3 1.5 e3 0.6 e4 0.6
+    vcc 6 gnd 6 tx 7.5 et 7.5 e5 1.8 e6 1.8 la 1.8 ld 1.8 t3 1 c1 0.8 c2 0.8 e1 0.8 e2 0.8
+    mt 1 mb 1 lct 1 lcb 1 lot 1 lob 1 ebt 1 ebb 1 lbt 1 lbb 1 p3 1.5 e3 0.6 e4 0.6
 }
+array set trunkw {vcc 16 gnd 16 la 4 ld 4 e5 4 e6 4 mt 2 mb 2 lct 2 lcb 2 p3 2.4}
 array set railw {la 1.8 ld 1.8 e5 1.8 e6 1.8}
-set trunkw(vcc) 16
-set trunkw(gnd) 16
 
 # ports, on the left edge: metal3 from the trunk across a row's band, where the trunk area has no metal3
 set ports {p1 p2 p3 vcc gnd ib ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 ctrim5 ptrim0 ptrim1 ptrim2 ptrim3
@@ -597,9 +610,12 @@ set ports {p1 p2 p3 vcc gnd ib ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 ctrim5 ptrim0 
 
 # radio-frequency nets run on trunks left of the rows, their ports on the left edge; bias and supply nets
 # on trunks right of the rows, their ports on the right edge
-set rf_inner {bt bb ebt ebb glt glb mt mb e5 e6 e3 e4 t3 s1 dp}
-set rf_ports {la ld c3 c4 lot lob lct lcb p3 lbt lbb lmt lmb c1 c2 e1 e2 x1 x2 p1 p2 et tx ltr}
-set trunk_order [concat $rf_inner $rf_ports]
+# The receive nets sit nearest the rows and the transmit nets outside them, with a gap between the groups,
+# in the trunk area and in every channel: a transmit net next to one Gm2 copy alone leaks past the
+# cancellation.
+set rx_nets {bt bb ebt ebb glt glb mt mb lot lob lct lcb p3 lbt lbb lmt lmb ltr}
+set tx_nets {e5 e6 e3 e4 t3 s1 dp la ld c3 c4 c1 c2 e1 e2 x1 x2 p1 p2 et tx}
+set trunk_order [concat $rx_nets $tx_nets]
 set trunk_last {vcc gnd}
 
 # rows from the axis outwards
@@ -615,6 +631,16 @@ proc rows {half} {
         uplevel #0 [list $name $half]
         set ::rowend($::row) $::cursor
     }
+}
+
+proc net_group {net} {
+    if {$net in $::tx_nets} { return 0 }
+    if {$net in $::rx_nets} { return 2 }
+    return 1
+}
+
+proc by_group {a b} {
+    return [expr {[net_group $a] - [net_group $b]}]
 }
 
 proc unique {items} {
@@ -641,8 +667,12 @@ foreach half {top bot} {
         if {$k > 1} { lappend parts [expr {$k - 1}] up }
         if {$k <= $nrows} { lappend parts $k down }
         foreach {r side} $parts {
-            foreach net [unique $stubs($half,$r,$side)] {
+            set group ""
+            foreach net [lsort -command by_group [unique $stubs($half,$r,$side)]] {
                 if {![info exists trackw($net)]} { set trackw($net) 0.5 }
+                set g [net_group $net]
+                if {$group ne "" && $g ne $group} { set y [expr {$y + 2.0}] }
+                set group $g
                 set trackmid($half,$r,$side,$net) [expr {$y + $trackw($net) / 2.0}]
                 set y [expr {$y + $trackw($net) + ($net in $::trunk_order ? 1.2 : 0.45)}]
             }
@@ -683,12 +713,29 @@ foreach net [lsort [array names tracks]] {
 set xmax 0
 foreach key [array names rowend] { set xmax [expr {max($xmax, $rowend($key))}] }
 set x -2.0
-foreach net [concat $rf_inner $rf_ports] {
+# an antenna net and its dummy twin run side by side; 5 um to the next pair keeps their couplings alike
+proc twin {net} {
+    foreach {a b} {la ld c3 c4 e5 e6 e3 e4 c1 c2 e1 e2 x1 x2} {
+        if {$net eq $a} { return $b }
+        if {$net eq $b} { return $a }
+    }
+    if {[regexp {^(.*)([tb])$} $net -> stem side]} { return $stem[expr {$side eq "t" ? "b" : "t"}] }
+    return ""
+}
+
+set previous ""
+foreach net $trunk_order {
     if {$net ni $trunk_nets} continue
+    if {$previous ne ""} {
+        set x [expr {$x - ([twin $net] eq $previous ? 1.2 : 5.0)}]
+    }
+    if {$net eq [lindex $tx_nets 0]} { set x [expr {$x - 8.0}] }
     set w [expr {[info exists trunkw($net)] ? $trunkw($net) : $trackw($net)}]
     set trunk($net) [list [expr {$x - $w}] $x]
-    set x [expr {$x - $w - 1.2}]
+    set x [expr {$x - $w}]
+    set previous $net
 }
+set x [expr {$x - 1.2}]
 set left [expr {$x + 0.2}]
 set x [expr {$xmax + 2.0}]
 set dc_nets [lmap n $trunk_nets {expr {$n in $trunk_order || $n in $trunk_last ? [continue] : $n}}]
@@ -726,20 +773,71 @@ foreach net [array names tracks] {
     set span($net) [list $ylo $yhi]
 }
 
-# pin slots: row bands, 1 um apart
-set bands {}
+# Pins sit in row bands, where the trunk areas carry no metal3, 3 um apart. A pair's pins are mirror
+# images, so that the antenna net and its dummy twin pass the same neighbours on their way to the edge.
 foreach half {top bot} {
-    set s [expr {$half eq "top" ? 1 : -1}]
     for {set k 1} {$k <= $nrows} {incr k} {
-        set a [expr {$s * ($rowbase($half,$k) + $rowlo($half,$k) + 0.6)}]
-        set b [expr {$s * ($rowbase($half,$k) + $rowhi($half,$k) - 0.6)}]
-        lappend bands [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+        set band($half,$k) [list [expr {$rowbase($half,$k) + $rowlo($half,$k) + 0.6}] \
+            [expr {$rowbase($half,$k) + $rowhi($half,$k) - 0.6}]]
+        foreach side {left right} { set used($side,$half,$k) 0 }
     }
 }
-foreach band $bands {
-    set used(left,$band) 0
-    set used(right,$band) 0
+
+proc pin_width {net} {
+    lassign $::trunk($net) t1 t2
+    return [expr {max(0.6, $t2 - $t1)}]
 }
+
+# nearest band with room in the given halves; returns half and row
+proc pin_band {side halves centre width} {
+    global nrows band used
+    set best ""
+    foreach half $halves {
+        set s [expr {$half eq "top" ? 1 : -1}]
+        for {set k 1} {$k <= $nrows} {incr k} {
+            lassign $band($half,$k) a b
+            if {$a + $used($side,$half,$k) + $width > $b} continue
+            if {[llength $halves] == 1} {
+                lassign $band(bot,$k) c d
+                if {$c + $used($side,bot,$k) + $width > $d} continue
+            }
+            set d [expr {abs($s * ($a + $b) / 2.0 - $centre)}]
+            if {$best eq "" || $d < $bestd} { set best [list $half $k]; set bestd $d }
+        }
+    }
+    return $best
+}
+
+# lower edge of a pin taken from the axis side of its band
+proc pin_take {side half k width} {
+    global band used
+    lassign $band($half,$k) a b
+    set u $used($side,$half,$k)
+    set used($side,$half,$k) [expr {$u + $width + 3.0}]
+    return [expr {$half eq "top" ? $a + $u : -($a + $u + $width)}]
+}
+
+set placed {}
+foreach net $ordered {
+    if {$net ni $ports || $net in {vcc gnd} || $net in $placed || ![info exists trunk($net)]} continue
+    set side [expr {$net in $trunk_order ? "left" : "right"}]
+    set other [twin $net]
+    lassign $span($net) ylo yhi
+    if {$other in $ports && [info exists trunk($other)]} {
+        set width [expr {max([pin_width $net], [pin_width $other])}]
+        lassign [pin_band $side top [expr {abs($ylo + $yhi) / 2.0}] $width] half k
+        set top [expr {$net in {la c3 e5 e3 c1 e1 x1} || [string index $net end] eq "t" ? $net : $other}]
+        set pin($top) [pin_take $side top $k $width]
+        set pin([twin $top]) [pin_take $side bot $k $width]
+        lappend placed $net $other
+    } else {
+        set width [pin_width $net]
+        lassign [pin_band $side {top bot} [expr {($ylo + $yhi) / 2.0}] $width] half k
+        set pin($net) [pin_take $side $half $k $width]
+        lappend placed $net
+    }
+}
+
 foreach net $ordered {
     if {![info exists trunk($net)]} continue
     lassign $trunk($net) t1 t2
@@ -760,31 +858,22 @@ foreach net $ordered {
         port make
         continue
     }
-    if {$net in $ports} {
+    if {[info exists pin($net)]} {
+        set pw [pin_width $net]
         set side [expr {$net in $trunk_order ? "left" : "right"}]
-        set centre [expr {($ylo + $yhi) / 2.0}]
-        set best ""
-        foreach band $bands {
-            lassign $band a b
-            if {$a + $used($side,$band) * 1.0 + 0.6 > $b} continue
-            set d [expr {abs(($a + $b) / 2.0 - $centre)}]
-            if {$best eq "" || $d < $bestd} { set best $band; set bestd $d }
-        }
-        lassign $best a b
-        set yp [expr {$a + $used($side,$best) * 1.0}]
-        incr used($side,$best)
+        set yp $pin($net)
         if {$side eq "left"} {
-            rect metal3 $left $yp $t2 [expr {$yp + 0.6}]
-            box [f $left]um [f $yp]um [f [expr {$left + 1.0}]]um [f [expr {$yp + 0.6}]]um
+            rect metal3 $left $yp $t2 [expr {$yp + $pw}]
+            box [f $left]um [f $yp]um [f [expr {$left + 1.0}]]um [f [expr {$yp + $pw}]]um
         } else {
-            rect metal3 $t1 $yp $right [expr {$yp + 0.6}]
-            box [f [expr {$right - 1.0}]]um [f $yp]um [f $right]um [f [expr {$yp + 0.6}]]um
+            rect metal3 $t1 $yp $right [expr {$yp + $pw}]
+            box [f [expr {$right - 1.0}]]um [f $yp]um [f $right]um [f [expr {$yp + $pw}]]um
         }
         label $net FreeSans 0.3 0 0 0 c metal3
         port make
-        rect via3 $t1 $yp $t2 [expr {$yp + 0.6}]
+        rect via3 $t1 $yp $t2 [expr {$yp + $pw}]
         set ylo [expr {min($ylo, $yp)}]
-        set yhi [expr {max($yhi, $yp + 0.6)}]
+        set yhi [expr {max($yhi, $yp + $pw)}]
     }
     rect metal4 $t1 $ylo $t2 $yhi
 }
