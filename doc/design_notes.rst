@@ -624,3 +624,178 @@ neutralization capacitors. The series trap on each port 3 is what was kept.
 The row stays open. No attempt was made yet on the whole amplifier, and none on
 the S11 and S22 of the mismatch samples, whose echo follows from 41 to 49 dB of
 isolation in band against 2 x 16 dB of gain (design review P3).
+
+Drawn core: wiring capacitance on the tuned nodes
+-------------------------------------------------
+
+The schematics carried wire loads of 2 to 6 fF on the radio-frequency nodes.
+The first drawing of the core (rows of devices with a routing channel under
+each row and every net that leaves its channel on a trunk at the left edge)
+extracted 93 fF on c1, 150 fF on c3, 130 fF on each antenna and dummy node,
+130 fF on the buffer collectors, 145 fF on port 3 and 360 to 680 fF on the
+cascode middle nodes. The c1 tank (1126 pH) resonates with 26 fF in all, so
+every tank fell far below the band: the lone circulator's antenna port reflected
+-0.5 dB, its G12 was -27 dB, and the cancellation trims ended at their range
+with no figures.
+
+What was changed in the drawing, each measured by extraction:
+
+- Transistor units sit on rails of their own row (emitters on metal3 over the
+  emitter pads, collectors and bases on metal4 beside them) in place of one
+  metal2 stub a terminal through the whole channel. A collector stub beside an
+  emitter stub had put 190 fF between each cascode's middle node and its
+  emitter.
+- Radio-frequency nets run on trunks left of the rows and bias and supply nets
+  on trunks right of them, so the ports of the coils sit on the left edge next
+  to their trunks. The long metal3 leads of the port pins had crossed every
+  bias trunk.
+- Tracks and trunks are as wide as the current of their own row or of the whole
+  net (2 mA/um, the kit's figure for metal2 to metal5 at 105 C), not as wide as
+  the largest current anywhere.
+- The Gm1 pair, its emitter resistors and its tail device moved into the rows
+  next to the axis beside the output pair (the tail node fell from 152 to 85 fF),
+  and each phase-trim capacitor sits beside its switch, whose drain leaves in
+  the same channel as the capacitor's bottom plate. On long trunks those nodes
+  had carried enough capacitance to ground to make the switches ineffective.
+
+The nodes of the final drawing (extracted with parasitics "c", antenna copy
+against dummy copy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Antenna side
+     - Dummy side
+     - Difference
+   * - antenna and dummy node (la, ld)
+     - 156.1 fF
+     - 157.7 fF
+     - +1.6 fF
+   * - port 2 and the dummy port (p2, dp), without the pad and its replica
+     - 36.5 fF
+     - 33.4 fF
+     - -3.1 fF
+   * - Gm1 collectors (c3, c4)
+     - 124.9 fF
+     - 123.5 fF
+     - -1.4 fF
+   * - output pair emitters (e5, e6)
+     - 164.4 fF
+     - 164.5 fF
+     - +0.1 fF
+   * - buffer bases (bt, bb)
+     - 86.9 fF
+     - 92.4 fF
+     - +5.5 fF
+   * - buffer collectors (lot, lob)
+     - 111.2 fF
+     - 113.7 fF
+     - +2.5 fF
+   * - cascode bases (glt, glb)
+     - 196.2 fF
+     - 198.8 fF
+     - +2.5 fF
+   * - cascode middle nodes (mt, mb)
+     - 383.3 fF
+     - 387.1 fF
+     - +3.8 fF
+   * - cascode emitters (lct, lcb)
+     - 253.0 fF
+     - 253.2 fF
+     - +0.2 fF
+
+The antenna and dummy nodes couple to each other by 25.7 fF. Port 3 carries
+128 fF and the Gm1 tail 85 fF. The total wiring capacitance of the core is
+11.0 pF, of which most sits on the supplies.
+
+The coils, which stay outside the core, were retuned to resonate the extracted
+capacitance at 29.5 GHz, L_new = 1 / (1 / L_old + w^2 dC), where dC is the
+extracted capacitance less the removed wire load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Schematic
+     - Drawn core
+   * - e1, e2 emitter chokes
+     - 1 nH
+     - 576 pH
+   * - c1, c2
+     - 1126 pH
+     - 265 pH
+   * - c3, c4
+     - 353 pH
+     - 144 pH
+   * - output tail
+     - 400 pH
+     - 85 pH
+   * - antenna and dummy nodes
+     - 270 pH
+     - 112 pH
+   * - buffer degeneration
+     - 730 pH
+     - 225 pH
+   * - buffer collectors
+     - 150 pH
+     - 97 pH
+   * - cascode degeneration
+     - 120 pH
+     - 59 pH
+   * - cascode middle nodes
+     - 90 pH
+     - 81 pH
+   * - port 3
+     - 86 pH
+     - 63 pH
+
+A lower coil for the same resonance has a lower parallel resistance at the same
+Q, so the stage gains fall. A coordinate search on the lone circulator's gains
+(the sum of the least G12 and the least G23 of 28, 29.5 and 31 GHz) found
+3.6 dB more, mostly by lowering the antenna coil to 87 pH and the port 3 coil
+to 58 pH, but it moved the cancellation null out of the trims' range, so it
+was not taken. The nodes still carry twenty to a hundred times the
+schematic's estimates. What remains is a drawing whose radio-frequency nodes are local:
+each interleaved array with its capacitors and coil ports beside it, rather
+than rows spread over the whole core and joined on trunks.
+
+Drawn core: cancellation
+------------------------
+
+On the first retuned drawing the trims ended at their range in every bench,
+and forcing the codes moved the leak only between -15 and -22 dB. The node
+voltages at 29.5 GHz showed why: the Gm1 collectors were 137 degrees apart
+instead of 185, and the antenna and dummy nodes 169 degrees, because the Gm1
+tail node carried 152 fF and took part of the first pair's signal. With the
+Gm1 pair beside the output pair (85 fF on the tail) and the coils retuned,
+the trims null inside their range.
+
+The drawing also has to give both copies the same neighbours. With one trunk
+a net, a dummy net's trunk always sat one place further out than its antenna
+twin, and port pins shared bands with unrelated pins: the dummy copy carried
+4 to 8 fF more on each receive node, and the dummy cascode emitter coupled
+26 fF to port 3 against 0.6 fF for its twin. Each antenna net and its dummy
+twin now run side by side with 5 um to the next pair, the receive nets sit
+nearest the rows and the transmit nets outside them, with a gap between the
+groups in every channel, and a pair's port pins are mirror images. The dummy
+pad replica and rppd moved next to the dummy capacitor, with the same space
+kept free in the antenna half, and the replica's plates were swapped so that
+the dummy port is one local net (33.4 fF against 36.5 fF on port 2).
+
+The antenna copy's fixed trim settings moved from code 32 to code 48 for the
+amplitude and 63 for the phase, so that the dummy copy's trims null near the
+middle of their range (41 and 48 in the isolation bench at typical).
+
+Drawn core: simulation time
+---------------------------
+
+Magic extracts every MOS finger as an instance of its own: 252 instances for
+the core's 35 MOS devices, of which the 93-finger output tail alone is 93 PSP
+evaluations a time step. A lone circulator's operating point and AC sweep took
+1.9 s against 0.8 s for the schematic. ``layout/merge_fingers.py`` merges the
+fingers of each device back into one instance (widths and junction areas add,
+ng counts them) and keeps every other line of Magic's netlist, the wiring
+capacitance included. The same run then took 0.9 s. The benches simulate the merged
+netlist (``extracted`` in the models configuration), which the sign-off
+matches against the schematic like Magic's own.

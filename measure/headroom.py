@@ -10,6 +10,8 @@ import numpy as np
 from . import netlist, raw
 
 LOWER = re.compile(r"\.xql[tb](_\d+)?$")
+# an extracted core numbers its devices, so a lower cascode device is also known by its emitter's coil net
+LOWER_EMITTER = re.compile(r"\.lc[tb]$")
 FORWARD = re.compile(r"^xdut\.(xgf|xqb)\.")
 BIASED = 50e-6
 
@@ -36,7 +38,8 @@ def figures(vectors, devices):
     if not devices:
         raise ValueError("no HBT in the netlist")
     vce = {path: float(np.max(voltage(vectors, c) - voltage(vectors, e))) for path, c, b, e in devices}
-    lower = {path: float(np.max(voltage(vectors, b) - voltage(vectors, c))) for path, c, b, e in devices if LOWER.search(path)}
+    lower = {path: float(np.max(voltage(vectors, b) - voltage(vectors, c))) for path, c, b, e in devices
+             if LOWER.search(path) or LOWER_EMITTER.search(e)}
     if not lower:
         raise ValueError("no lower cascode device (xqlt, xqlb) in the netlist")
     ratio, least = {}, {}

@@ -171,3 +171,16 @@ def test_noise_groups_shares_add_up_to_the_total(tmp_path):
     totals, total = noise_groups.shares(tmp_path / "n.raw", "fwd", h)
     assert totals == pytest.approx({"cascodes": 2.0, "dummy": 1.0})
     assert total == pytest.approx(3.0)
+
+
+def test_headroom_knows_an_extracted_lower_device_by_its_emitter_net():
+    vectors, devices = _signals(True)
+    vectors["xdut.xqb.lct"] = vectors.pop("b_e")
+    vectors["@q.xdut.xqb.xcore.x12.qnpn13g2[ic]"] = vectors.pop("i(@q.xdut.xqb.xcore.xqlt.qnpn13g2[ic])")
+    devices[1] = ("xdut.xqb.xcore.x12", "b_c", "b_b", "xdut.xqb.lct")
+    found = headroom.figures(vectors, devices)
+    assert found["vbc"][1] == "xdut.xqb.xcore.x12"
+    devices[1] = ("xdut.xqb.xcore.x12", "b_c", "b_b", "xdut.xqb.lctx")
+    vectors["xdut.xqb.lctx"] = vectors["xdut.xqb.lct"]
+    with pytest.raises(ValueError):
+        headroom.figures(vectors, devices)

@@ -42,47 +42,60 @@ and the reference current, and prints no figure when the current is more than
 
 ## Results
 
-All figures come from transistor-level simulation of the schematics (no
-layout is extracted yet) in run R3, `signoff run signoff/pierelay.toml` on the
-sources of this revision on 2026-12-21. `.ci/run` on a clean clone of the
-same sources gave the same 27 figures in its sign-off report, in 27 minutes on
-8 cores. The mismatch rows run 20 samples at
-typical, each with its own trim searches. The model rows wait for the cascade
-model. "met" and "open" refer to the specification's limit or the project's
-own row; an open row stands in `signoff/pending`.
+The sign-off simulates the drawn circulator core: every bench of
+`signoff/pierelay.toml` runs the transistors of `iref` and `gamp` from their
+schematics and `qc_core` from its extracted netlist (capacitance only), in run
+R4, `signoff run` on the sources of this revision on 2026-12-21. The previous
+revision's figures, with `qc_core` as a schematic carrying estimated wire loads
+and the coils tuned for it, are those of run R3 and stand beside them for
+comparison. The mismatch rows run 20 samples at typical, each with its own trim
+searches. "met" and "open" refer to the specification's limit or the project's
+own row; an open row stands in `signoff/pending`. "no figure" means that the
+bench printed none because a cancellation trim ended at its range.
 
-| Row | Limit | tt | slow | fast | Source | State |
+| Row | Limit | Extracted core, R4: tt | slow | fast | Schematic, R3: tt / slow / fast | State |
 |---|---|---|---|---|---|---|
-| function_tt, tone gain | at least 15 dB | 16.4 dB |  |  | transistors, R3 | met |
-| function, tone gain | at least 15 dB | 16.4 dB | 13.7 dB | 16.1 dB | transistors, R3 | open (slow) |
-| s21_forward, least 28 to 31 GHz | at least 15 dB | 15.7 dB | 10.9 dB | 15.9 dB | transistors, R3 | open (slow) |
-| s21_reverse, least 28 to 31 GHz | at least 15 dB | 15.7 dB | 10.9 dB | 15.9 dB | transistors, R3 | open (slow) |
-| s11, worst in band | at most -7 dB | -9.0 dB | -12.6 dB | -15.2 dB | transistors, R3 | met |
-| s22, worst in band | at most -7 dB | -9.0 dB | -12.6 dB | -15.2 dB | transistors, R3 | met |
-| flatness (stretch) | at most 1 dB | 0.72 dB | 3.97 dB | 0.76 dB | transistors, R3 | not met at slow |
-| isolation_mid, 29.5 GHz | at least 25 dB | 51.4 dB |  |  | transistors, R3 | met |
-| isolation_band, least in band | at least 18 dB | 47.6 dB | 44.3 dB | 49.6 dB | transistors, R3 | met |
-| isolation_mismatch, 20 samples at tt | at least 18 dB | 20 of 20 print a figure, 41.3 to 49.1 dB |  |  | transistors, R3 | met |
-| s11_mismatch (project row), 20 samples at tt | at most -7 dB | 20 of 20 print a figure, -10.9 to -3.1 dB |  |  | transistors, R3 | open |
-| s22_mismatch (project row), 20 samples at tt | at most -7 dB | 20 of 20 print a figure, -11.4 to -2.2 dB |  |  | transistors, R3 | open |
-| lone circulator antenna port S22 (no row) |  | -16.8 dB | -19.5 dB | -15.6 dB | transistors, R3 |  |
-| kick, decay ratio | at most 0.1 | 2.1e-08 | 1.1e-06 | 3.6e-08 | transistors, R3 | met |
-| kick_large (project row) | at most 0.1 | 3.5e-08 | 1.4e-07 | 7.0e-08 | transistors, R3 | met |
-| stability, least mu 1 to 60 GHz | at least 1 | 1.021 at 60 GHz | 1.022 at 1 GHz | 1.017 at 60 GHz | transistors, R3 | met |
-| startup, settling after 95 % supply | at most 5 us | 1.49 us | 1.57 us | 1.43 us | transistors, R3 | met |
-| nf_forward, 29.5 GHz | at most 9 dB | 15.8 dB | 17.3 dB | 15.0 dB | transistors, R3 | open |
-| nf_reverse, 29.5 GHz | at most 9 dB | 15.8 dB | 17.3 dB | 15.0 dB | transistors, R3 | open |
-| op1db_transistors (project row), output 1-dB point | at least -3 dBm at slow 85 C | -5.5 dBm | -4.9 dBm, -6.2 dBm at -20 C | -8.7 dBm at -20 C, -5.4 dBm at 85 C | transistors, R3 | open |
-| harmonic_port3 (project row), 59 GHz at port 3 | at most 1.5 mV | 3.10 mV | 3.42 mV | 3.24 mV | transistors, R3 | open |
-| compression_rise (project row), 3 dB past the 1-dB drive | at least 0 dB | 1.91 dB | 2.06 dB | 1.89 dB | transistors, R3 | met |
-| cutoff (project row), least collector current over its mean | at least 0.05 | 0.23 | 0.41 | 0.22 | transistors, R3 | met |
-| vce_peak, at the 1-dB drive | at most 1.6 V at fast |  |  | 1.463 V at -20 C, 1.406 V at 85 C | transistors, R3 | met |
-| saturation, Gm2 lower devices | at most 0.4 V at slow -20 C |  | 0.361 V |  | transistors, R3 | met |
-| supply_power, idle | at most 120 mW | 111.1 mW |  |  | transistors, R3 | met |
-| supply at the 1-dB drive (no row) |  | 112.0 mW | 137.6 mW | 94.6 mW | transistors, R3 |  |
+| function_tt, tone gain | at least 15 dB | 9.3 dB |  |  | 16.4 dB | open |
+| function, tone gain | at least 15 dB | 9.3 dB | no figure | no figure | 16.4 / 13.7 / 16.1 dB | open |
+| s21_forward, least 28 to 31 GHz | at least 15 dB | 2.3 dB | no figure | no figure | 15.7 / 10.9 / 15.9 dB | open |
+| s21_reverse, least 28 to 31 GHz | at least 15 dB | 2.3 dB | no figure | no figure | 15.7 / 10.9 / 15.9 dB | open |
+| s11, worst in band | at most -7 dB | +0.7 dB | no figure | no figure | -9.0 / -12.6 / -15.2 dB | open |
+| s22, worst in band | at most -7 dB | +0.7 dB | no figure | no figure | -9.0 / -12.6 / -15.2 dB | open |
+| flatness (stretch) | at most 1 dB | 9.2 dB | no figure | no figure | 0.72 / 3.97 / 0.76 dB | not met |
+| isolation_mid, 29.5 GHz | at least 25 dB | 33.4 dB |  |  | 51.4 dB | met |
+| isolation_band, least in band | at least 18 dB | 31.4 dB | 29.0 dB | no figure | 47.6 / 44.3 / 49.6 dB | open (fast) |
+| isolation_mismatch, 20 samples at tt | at least 18 dB | 13 of 20 print a figure, 29.5 to 31.7 dB |  |  | 20 of 20, 41.3 to 49.1 dB | open |
+| s11_mismatch (project row), 20 samples at tt | at most -7 dB | 9 of 20 print a figure, -0.95 to +1.06 dB |  |  | 20 of 20, -10.9 to -3.1 dB | open |
+| s22_mismatch (project row), 20 samples at tt | at most -7 dB | 9 of 20 print a figure, +0.09 to +1.25 dB |  |  | 20 of 20, -11.4 to -2.2 dB | open |
+| lone circulator antenna port S22 (no row) |  | -7.7 dB | -7.7 dB | no figure | -16.8 / -19.5 / -15.6 dB |  |
+| core_isolation (qc_core configuration), least in band, circulator alone | at least 18 dB | 28.8 dB | 27.8 dB | no figure |  | open (fast) |
+| kick, decay ratio | at most 0.1 | 6.2e-08 | no figure | no figure | 2.1e-08 / 1.1e-06 / 3.6e-08 | open |
+| kick_large (project row) | at most 0.1 | 1.6e-07 | no figure | no figure | 3.5e-08 / 1.4e-07 / 7.0e-08 | open |
+| stability, least mu 1 to 60 GHz | at least 1 | -0.73 at 37 GHz | -0.92 at 35.5 GHz | no figure | 1.021 / 1.022 / 1.017 | open |
+| startup, settling after 95 % supply | at most 5 us | 1.49 us | 1.57 us | 1.43 us | 1.49 / 1.57 / 1.43 us | met |
+| nf_forward, 29.5 GHz | at most 9 dB | 17.6 dB | no figure | no figure | 15.8 / 17.3 / 15.0 dB | open |
+| nf_reverse, 29.5 GHz | at most 9 dB | 17.6 dB | no figure | no figure | 15.8 / 17.3 / 15.0 dB | open |
+| op1db_transistors (project row), output 1-dB point | at least -3 dBm at slow 85 C | -12.8 dBm | no figure |  | -5.5 / -4.9 dBm | open |
+| harmonic_port3 (project row), 59 GHz at port 3 | at most 1.5 mV | 3.1 mV | no figure | no figure | 3.10 / 3.42 / 3.24 mV | open |
+| compression_rise (project row), 3 dB past the 1-dB drive | at least 0 dB | 2.2 dB | no figure | no figure | 1.91 / 2.06 / 1.89 dB | open |
+| cutoff (project row), least collector current over its mean | at least 0.05 | 0.23 | no figure | no figure | 0.23 / 0.41 / 0.22 | open |
+| vce_peak, at the 1-dB drive | at most 1.6 V at fast |  |  | no figure at -20 and 85 C | 1.463 V at fast -20 C | open |
+| saturation, Gm2 lower devices | at most 0.4 V at slow -20 C |  | no figure |  | 0.361 V | open |
+| supply_power, idle | at most 120 mW | 113.8 mW |  |  | 111.1 mW | met |
 | ring_gain | at most -6 dB | | | | model, not built | open |
 | op1db | at least -3 dBm at slow | | | | model, not built | open |
 | model_agreement | at most 1.0 dB | | | | model, not built | open |
+
+The drawn core carries 36 to 390 fF of wiring on each radio-frequency node
+against the schematic's estimates of 2 to 6 fF. The coils were retuned to
+resonate it (design notes, "Drawn core: wiring capacitance on the tuned nodes"),
+which keeps the cancellation and the isolation at typical and slow, but the
+lower coils cost 7 dB of tone gain at 29.5 GHz and 13 dB of the least S21 in
+band, the isolation of about 31 dB echoes
+through the ring as S11 and S22 above 0 dB, and at fast (and in 7 of the 20
+mismatch samples) the trims end at their range. These rows stand open with
+their figures. The rest of this section, the block budget and the plot, are
+the schematic's figures of run R3.
 
 The headroom bench finds the forward 1-dB drive at every corner and also runs
 at slow -20 C and fast 85 C, for the saturation and collector-emitter rows.
@@ -120,6 +133,41 @@ the same trim searches as the benches. The gain peaks at 16.5 dB near
 29.3 GHz, and S11 and S22 stay below -2.5 dB from 10 to 50 GHz, with the
 largest values at the low end of the sweep and near 24 GHz (-3.4 dB).
 
+## Layout
+
+The circulator core (`qc_core`) is drawn by `layout/qc_core.tcl`, a Magic
+script for this core alone. Its devices are the kit's PCells (npn13G2, rppd,
+rhigh, cmim, nmos, pmos and the substrate and well ties), written one GDS a
+device and a mirror image of each by `layout/devices.py` in KLayout and read
+into Magic read-only. The script places them and draws the wiring.
+
+![qc_core layout](doc/qc_core_layout.png)
+
+The antenna half (top) and the dummy half (bottom) are mirror images about the
+horizontal axis, from the output pair's collectors through both Gm2 copies to
+port 3. The output pair, the Gm1 pair beside it, the buffers and the cascode
+lower devices sit in the rows next to the axis, with antenna and dummy units
+alternating, so that the mirror swaps them column by column and each group
+shares one centroid. Transistor units sit on rails of their own row. Each row
+has a routing channel under it, radio-frequency nets run on trunks left of the
+rows and bias and supply nets on trunks right of them, and every port,
+including each coil's inner terminal, is a labelled pin on metal at the left
+or right edge (`vcc` at the top of its trunk). Each antenna net and its dummy
+twin run side by side, and their pins are mirror images. Tracks, trunks and
+pins are as wide as their current at 2 mA/um. The dummy pad replica and the
+dummy rppd sit beside the dummy capacitor, where the antenna capacitor's pin
+wiring is mirrored.
+
+The core is 572 um by 1514 um, 0.87 mm^2 (`qc_core.area_um2` = 866,530 um^2 in
+run R4). It is clean in the kit's KLayout DRC and matches its schematic in LVS
+under `signoff run signoff/qc_core.toml`, which also runs the lone circulator's
+isolation on the extracted core and the planted layout fault (the dummy pad
+replica left out, caught by LVS). The extraction is capacitance only; the
+benches of `signoff/pierelay.toml` simulate it with each MOS device's fingers
+merged back into one instance (`layout/merge_fingers.py`). The design notes
+("Drawn core") give the extracted capacitance of each radio-frequency node and
+the retuning of the coils.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -141,14 +189,17 @@ largest values at the low end of the sweep and near 24 GHz (-3.4 dB).
 
 ## Building and testing
 
-The project needs ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, and
+The project needs ngspice, xschem, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`, and
 the sign-off command `signoff`, which judges every figure against the
 specification's locked rows in `signoff/pierelay.limits.toml`. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failure stands in `signoff/pending`, the list of what is not met or not built.
 
     make            # netlists from the schematics, then the function bench at tt
-    make test       # netlists, unit tests, signoff run on every corner, the pending list
+    make layout     # kit PCells, then the Magic script: build/layout/qc_core.gds
+    make extract    # signoff extract of qc_core, fingers merged: build/layout/qc_core.pex.spice
+    make layout-png # doc/qc_core_layout.png from the drawn core (KLayout in batch)
+    make test       # netlists, layout, extraction, unit tests, both sign-off configurations, the pending list
 
 `make sim BENCH=sparam CORNER=tt` runs one bench at one corner, and
 `make tb CELL=iref` runs a leaf cell's own deck from `xschem/tb`. CI runs
@@ -167,8 +218,8 @@ transmitting circulator, other) from the raw files that the bench writes into
 its run folder.
 
 The Python code in `measure/` (a raw-file reader, the headroom bench's
-post-processing and the noise grouping, with tests in `tests/`) needs numpy and
-pytest, and `make plots` needs matplotlib.
+post-processing and the noise grouping) and `layout/merge_fingers.py`, with
+tests in `tests/`, need numpy and pytest, and `make plots` needs matplotlib.
 
 ## Documents
 
