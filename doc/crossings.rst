@@ -6,7 +6,9 @@ low supply together, and fast transistors, best-case passives, -20 C and the
 high supply together. The specification's ranges allow other combinations.
 Each block's shortest bench was run once at four of them with
 ``make -j4 crossings`` (``benches/crossings.toml``) on 2026-12-21, on the
-schematics of this revision. As in every bench, the reference and
+schematics of the revision before the circulator core was drawn, with the
+coils tuned for the schematic's wire loads. They were not rerun on the
+extracted core and its retuned coils. As in every bench, the reference and
 cancellation trims were searched at 27 C and 1.5 V on the crossing's models
 and then held.
 

@@ -784,8 +784,10 @@ kept free in the antenna half, and the replica's plates were swapped so that
 the dummy port is one local net (33.4 fF against 36.5 fF on port 2).
 
 The antenna copy's fixed trim settings moved from code 32 to code 48 for the
-amplitude and 63 for the phase, so that the dummy copy's trims null near the
-middle of their range (41 and 48 in the isolation bench at typical).
+amplitude and 63 for the phase, so that the dummy copy's trims null inside
+their range (41 and 48 in the isolation bench at typical in run R4). At fast,
+in 7 of the 20 mismatch samples and in the whole-amplifier searches at slow,
+they still end at their range, and those benches print no figure.
 
 Drawn core: simulation time
 ---------------------------
@@ -799,3 +801,23 @@ ng counts them) and keeps every other line of Magic's netlist, the wiring
 capacitance included. The same run then took 0.9 s. The benches simulate the merged
 netlist (``extracted`` in the models configuration), which the sign-off
 matches against the schematic like Magic's own.
+
+Drawn core: sign-off run time
+-----------------------------
+
+With the extracted core (fingers merged) in every bench, the first whole run
+of this revision (R4) spent 59 minutes in its benches and 19 minutes in its two
+planted faults on 8 cores, part of that time beside another run. Most of it
+went into benches whose trims had ended at their range: they printed no figure
+but still ran their transients, the headroom bench for up to 26 minutes at one
+corner. The function, kick, noise and headroom benches now run their analyses
+only when the trims found a null, which changes no figure, since such a run
+prints none. The start-up bench, 20 us in steps of at most 5 ns, takes about
+4 minutes a corner on the extracted core, and its planted fault (the
+reference's start-up device removed) reruns it at every corner. ``.ci/run`` on
+a clean clone of the revision with these benches took 61 minutes on 8 cores
+(49 minutes of benches, 9 minutes of faults), against the 30 minutes that CI
+aims at. The trim searches of the 40 mismatch samples, the start-up bench and
+the headroom bench at typical are the largest parts. A drawing with smaller
+node capacitance, whose trims null at every corner, would run every bench in
+full, so the run time must be taken up with that drawing.

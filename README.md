@@ -48,7 +48,10 @@ schematics and `qc_core` from its extracted netlist (capacitance only), in run
 R4, `signoff run` on the sources of this revision on 2026-12-21. The previous
 revision's figures, with `qc_core` as a schematic carrying estimated wire loads
 and the coils tuned for it, are those of run R3 and stand beside them for
-comparison. The mismatch rows run 20 samples at typical, each with its own trim
+comparison. `.ci/run` on a clean clone of the sources of R4 gave the same
+figures, SIGNOFF OPEN for both configurations, in 61 minutes on 8 cores, which
+is over the 30 minutes that CI aims at (design notes, "Drawn core: sign-off run
+time"). The mismatch rows run 20 samples at typical, each with its own trim
 searches. "met" and "open" refer to the specification's limit or the project's
 own row; an open row stands in `signoff/pending`. "no figure" means that the
 bench printed none because a cancellation trim ended at its range.
@@ -155,8 +158,8 @@ including each coil's inner terminal, is a labelled pin on metal at the left
 or right edge (`vcc` at the top of its trunk). Each antenna net and its dummy
 twin run side by side, and their pins are mirror images. Tracks, trunks and
 pins are as wide as their current at 2 mA/um. The dummy pad replica and the
-dummy rppd sit beside the dummy capacitor, where the antenna capacitor's pin
-wiring is mirrored.
+dummy rppd sit beside the dummy capacitor, in the space that the antenna half
+keeps free at the mirrored place, so that the dummy port stays one local net.
 
 The core is 572 um by 1514 um, 0.87 mm^2 (`qc_core.area_um2` = 866,530 um^2 in
 run R4). It is clean in the kit's KLayout DRC and matches its schematic in LVS
@@ -175,8 +178,8 @@ the retuning of the coils.
 | ant_a, ant_b | RF | antenna ports, 50 ohm, AC coupled on chip, each with a 20 fF pad estimate |
 | vcc, gnd | supply | 1.5 V plus or minus 5 %; benches feed it through 0.3 nH and 0.2 ohm |
 | trim0 to trim3 | input | reference trim, static levels, trim3 the most significant bit; a high bit raises the current, code 8 is nominal |
-| ctrim_a0 to ctrim_a5, ctrim_b0 to ctrim_b5 | input | amplitude trim of each circulator, static levels, bit 5 the most significant; a higher code raises the dummy copy's gain, code 32 matches the antenna copy |
-| ptrim_a0 to ptrim_a5, ptrim_b0 to ptrim_b5 | input | phase trim of each circulator, static levels, bit 5 the most significant; a higher code adds capacitance on the dummy copy's cascode middle node, code 32 matches the antenna copy |
+| ctrim_a0 to ctrim_a5, ctrim_b0 to ctrim_b5 | input | amplitude trim of each circulator, static levels, bit 5 the most significant; a higher code raises the dummy copy's gain, code 48 equals the antenna copy's fixed setting |
+| ptrim_a0 to ptrim_a5, ptrim_b0 to ptrim_b5 | input | phase trim of each circulator, static levels, bit 5 the most significant; a higher code adds capacitance on the dummy copy's cascode middle node, code 63 equals the antenna copy's fixed setting |
 
 | Cell | Form | Ports |
 |---|---|---|
