@@ -48,9 +48,11 @@ schematics and `qc_core` from its extracted netlist (capacitance only), in run
 R4, `signoff run` on the sources of this revision on 2026-12-21. The previous
 revision's figures, with `qc_core` as a schematic carrying estimated wire loads
 and the coils tuned for it, are those of run R3 and stand beside them for
-comparison. `.ci/run` on a clean clone of the sources of R4 gave the same
-figures, SIGNOFF OPEN for both configurations, in 61 minutes on 8 cores, which
-is over the 30 minutes that CI aims at (design notes, "Drawn core: sign-off run
+comparison. `.ci/run` on a clean clone of commit 20ca2f9 (these sources, with
+the benches that skip their analyses once a trim ends at its range) printed
+the same figures in every run that gave one, and SIGNOFF OPEN for both
+configurations, in 61 minutes on 8 cores, which is over the 30 minutes that CI
+aims at (design notes, "Drawn core: sign-off run
 time"). The mismatch rows run 20 samples at typical, each with its own trim
 searches. "met" and "open" refer to the specification's limit or the project's
 own row; an open row stands in `signoff/pending`. "no figure" means that the
