@@ -112,6 +112,17 @@ proc npn {name c b e} {
     advance 6.7
 }
 
+# units k = from .. to-1 of one stem and its nets (collector, base, emitter); a second stem takes the odd places
+proc units {from to even {odd ""}} {
+    if {$odd eq ""} { set odd $even }
+    set list {}
+    for {set k $from} {$k < $to} {incr k} {
+        lassign [expr {$k % 2 ? $odd : $even}] stem c b e
+        lappend list [list ${stem}_$k $c $b $e]
+    }
+    return $list
+}
+
 # npn13G2 units in a row on their own rails: emitters on metal3 over the emitter pads, collectors on
 # metal4 above, bases on metal4 below; each rail leaves at the row's left end on metal4
 proc unitrow {units} {
@@ -379,54 +390,32 @@ proc row1 {half} {
     # Gm1 pair and its tail beside the output pair, so that the tail node stays small
     if {$half eq "top"} {
         npn4 XQt3 t3 bt3 et3
-        unitrow {{XQ3_1 c3 c1 e3} {XQ3_2 c3 c1 e3} {XQ3_3 c3 c1 e3} {XQ3_4 c3 c1 e3}}
+        unitrow [units 1 5 {XQ3 c3 c1 e3}]
         res rp_e3 XRe3 8 1.98 t3 e3
         res rp_l3 XRl3 4 2.04 c3 vcc
     } else {
         advance 12.25 1.0
-        unitrow {{XQ4_1 c4 c2 e4} {XQ4_2 c4 c2 e4} {XQ4_3 c4 c2 e4} {XQ4_4 c4 c2 e4}}
+        unitrow [units 1 5 {XQ4 c4 c2 e4}]
         res rp_e3 XRe4 8 1.98 t3 e4
         res rp_l3 XRl4 4 2.04 c4 vcc
     }
-    set units {}
-    for {set k 0} {$k < 6} {incr k} {
-        lappend units [expr {$k % 2 ? [list $N(x)Q6_$k $N(qp) $N(cqp) $N(eqp)] : [list $N(x)Q5_$k $N(q) $N(cq) $N(eq)]}]
-    }
-    unitrow $units
-    set units {}
-    for {set k 0} {$k < 8} {incr k} {
-        lappend units [expr {$k % 2 ? [list $N(x)QBp_$k $N(lop) $N(bp) $N(ebp)] : [list $N(x)QBo_$k $N(lo) $N(b) $N(eb)]}]
-    }
-    unitrow $units
-    set units {}
-    for {set k 0} {$k < 16} {incr k} {
-        lappend units [expr {$k % 2 ? [list $N(x)QLp_$k $N(mp) $N(glp) $N(lcp)] : [list $N(x)QLo_$k $N(m) $N(gl) $N(lc)]}]
-    }
-    unitrow $units
+    unitrow [units 0 6 [list $N(x)Q5 $N(q) $N(cq) $N(eq)] [list $N(x)Q6 $N(qp) $N(cqp) $N(eqp)]]
+    unitrow [units 0 8 [list $N(x)QBo $N(lo) $N(b) $N(eb)] [list $N(x)QBp $N(lop) $N(bp) $N(ebp)]]
+    unitrow [units 0 16 [list $N(x)QLo $N(m) $N(gl) $N(lc)] [list $N(x)QLp $N(mp) $N(glp) $N(lcp)]]
     ptap
 }
 
 proc row2 {half} {
     global N
-    set units {}
-    for {set k 0} {$k < 14} {incr k} { lappend units [list $N(x)QD_$k vcc $N(vd) $N(m)] }
-    unitrow $units
-    set units {}
-    for {set k 0} {$k < 16} {incr k} {
-        lappend units [expr {$k % 2 ? [list $N(x)QLo2_$k $N(m) $N(gl) $N(lc)] : [list $N(x)QLp2_$k $N(mp) $N(glp) $N(lcp)]}]
-    }
-    unitrow $units
+    unitrow [units 0 14 [list $N(x)QD vcc $N(vd) $N(m)]]
+    unitrow [units 0 16 [list $N(x)QLp2 $N(mp) $N(glp) $N(lcp)] [list $N(x)QLo2 $N(m) $N(gl) $N(lc)]]
     ptap
 }
 
 proc row3 {half} {
     global N
-    set units {}
-    for {set k 0} {$k < 16} {incr k} { lappend units [list $N(x)QU_$k p3 vbu $N(m)] }
-    unitrow $units
-    set units {}
-    for {set k 14} {$k < 32} {incr k} { lappend units [list $N(x)QD_$k vcc $N(vd) $N(m)] }
-    unitrow $units
+    unitrow [units 0 16 [list $N(x)QU p3 vbu $N(m)]]
+    unitrow [units 14 32 [list $N(x)QD vcc $N(vd) $N(m)]]
     ptap
 }
 
@@ -484,12 +473,12 @@ proc row5 {half} {
 proc row6 {half} {
     global N
     if {$half eq "top"} {
-        unitrow {{XQ1_1 c1 bcb e1} {XQ1_2 c1 bcb e1}}
+        unitrow [units 1 3 {XQ1 c1 bcb e1}]
         res rp_s1 XRs1 4 2.275 s1 e1
         res rp_e1 XRe1 4 2.335 gnd x1
         res rp_c1 XRc1 4 2.81 c1 vcc
     } else {
-        unitrow {{XQ2_1 c2 bcb e2} {XQ2_2 c2 bcb e2}}
+        unitrow [units 1 3 {XQ2 c2 bcb e2}]
         advance 5.4
         res rp_e1 XRe2 4 2.335 gnd x2
         advance 5.4
@@ -621,15 +610,17 @@ set trunk_last {vcc gnd}
 # rows from the axis outwards
 set order {row1 rowrf row6 row2 row3 row4 row7 row5 row8 row9 row10}
 
+# one half's rows, measured (base 0, row ends kept) or drawn at their stacked bases
 proc rows {half} {
-    global order
+    global order mode row cursor base rowbase rowend
     nets $half
     set k 0
     foreach name $order {
-        set ::row $half,[incr k]
-        set ::cursor 0
-        uplevel #0 [list $name $half]
-        set ::rowend($::row) $::cursor
+        set row $half,[incr k]
+        set cursor 0
+        set base [expr {$mode eq "draw" ? $rowbase($row) : 0}]
+        $name $half
+        if {$mode eq "measure"} { set rowend($row) $cursor }
     }
 }
 
@@ -690,13 +681,7 @@ foreach half {top bot} {
 set mode draw
 foreach half {top bot} {
     set sy [expr {$half eq "top" ? 1 : -1}]
-    nets $half
-    for {set k 1} {$k <= $nrows} {incr k} {
-        set row $half,$k
-        set base $rowbase($row)
-        set cursor 0
-        [lindex $order [expr {$k - 1}]] $half
-    }
+    rows $half
 }
 
 # tracks, then trunks for nets that leave their channel
