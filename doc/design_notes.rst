@@ -821,3 +821,13 @@ aims at. The trim searches of the 40 mismatch samples, the start-up bench and
 the headroom bench at typical are the largest parts. A drawing with smaller
 node capacitance, whose trims null at every corner, would run every bench in
 full, so the run time must be taken up with that drawing.
+
+Headroom post-processing on the extracted core
+----------------------------------------------
+
+The headroom bench's post-processing found the cascode lower devices by their
+schematic names (xqlt, xqlb), which the extracted core does not keep, so it
+stopped with an error at typical in run R4. A lower device is now also known by
+its emitter's coil net (lct or lcb), with a test on a numbered device, and the
+bench says "headroom: no figures" when it skips its search, so that the
+post-processing reads no missing file.
