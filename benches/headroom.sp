@@ -82,7 +82,7 @@ if $trim_ok
   set supply = "$&supply"
   echo "1-dB drive $pin dBm available, output $pout dBm, supply $supply mW"
   echo "59 GHz at port 3: qcirc_a $&h2_a mV, qcirc_b $&h2_b mV"
-  if $trim_ok & $found
+  if $found
     set filetype = binary
     write headroom.raw
   end
@@ -105,7 +105,7 @@ if $trim_ok
   let pout_past = 10 * log10((re ^ 2 + im ^ 2) / (2 * 50) / 1e-3)
   echo "3 dB past the 1-dB drive: output $&pout_past dBm"
 
-  if $trim_ok & $found
+  if $found
     let op1db_dbm = $pout
     let p3_59ghz_mv = $h2_max
     let rise_db = pout_past - $pout
