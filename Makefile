@@ -58,9 +58,11 @@ tb: build/xschem/$(CELL).sub.spice
 unit:
 	python3 -m pytest -q tests
 
+# the core's own run (layout checks and its row) goes beside the amplifier's, whose benches keep the cores busy longer
 test: netlists extract unit
-	signoff run $(CORE) | tee build/signoff_core.log
-	signoff run $(CONFIG) | tee build/signoff.log
+	signoff run $(CORE) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) | tee build/signoff.log; \
+	wait $$core; cat build/signoff_core.log
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@tail -n 1 build/signoff_core.log | grep -Eq '^SIGNOFF (PASS|OPEN) '

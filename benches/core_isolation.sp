@@ -30,13 +30,8 @@ vp1 p1 0 dc 0 ac 0 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 vp3 p3t 0 dc 0 ac 0 portnum 3 z0 50
 
+.include common/corner.inc
 .control
-set num_threads=1
-op
-let t_now = v(tk)
-let vdd_now = @vsup[dc]
-set tcorner = "$&t_now"
-set vddv = "$&vdd_now"
 set trim_code = 0
 set ref_ok = 1
 set two_sides = 0

@@ -23,6 +23,9 @@ if $trim_ok
   set g_small = "$&g_small"
   destroy all
   alter vpa ac = 0
+  * KLU: the transient three times faster on the extracted amplifier; the searches above keep the default solver,
+  * whose operating points need a tenth of KLU's iterations
+  option klu
 
   * the 1-dB drive by secant steps on log(compression) against input power, from -20 dBm, until the
   * compression is within 0.05 dB of 1 dB; 30 whole periods after 1 ns

@@ -2,6 +2,9 @@
 .control
 * the analysis runs only when the trims found their null; the bench prints no figure otherwise
 if $trim_ok
+  * KLU: the transient three times faster on the extracted amplifier; the searches above keep the default solver,
+  * whose operating points need a tenth of KLU's iterations
+  option klu
   save v(ant_b)
   tran 1p 4.2n 0 1p
   linearize v(ant_b)

@@ -1,19 +1,32 @@
 * reference trim: the code whose current is nearest the PTAT target
 * searched once at 27 C and 1.5 V, as a tested part is calibrated, then held at the corner
+* a high bit raises the current (the iref schematic), so successive approximation from the top bit finds the
+* highest code below the target in four operating points, and that code and the next one are compared
 * needs vsup, vtr0 to vtr3, the temperature node tk and the variable refprobe
+.include corner.inc
 .control
-set num_threads=1
-op
-let t_now = v(tk)
-let vdd_now = @vsup[dc]
-set tcorner = "$&t_now"
-set vddv = "$&vdd_now"
-
 option temp=27
 alter vsup dc = 1.5
+set low = 0
+foreach step 8 4 2 1
+  let next = $low + $step
+  set code = "$&next"
+  foreach bit 0 1 2 3
+    alter vtr$bit dc = 1.5 * (floor($code / 2 ^ $bit) % 2)
+  end
+  op
+  let below = $refprobe lt 50e-6
+  if below
+    set low = $code
+  end
+  destroy all
+end
+
 set ref_err = 1e9
 set trim_code = -1
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+let last = min(15, $low + 1)
+set last = "$&last"
+foreach code $low $last
   foreach bit 0 1 2 3
     alter vtr$bit dc = 1.5 * (floor($code / 2 ^ $bit) % 2)
   end
