@@ -45,16 +45,18 @@ and the reference current, and prints no figure when the current is more than
 The sign-off simulates the drawn circulator core: every bench of
 `signoff/pierelay.toml` runs the transistors of `iref` and `gamp` from their
 schematics and `qc_core` from its extracted netlist (capacitance only), in run
-R4, `signoff run` on the sources of this revision on 2026-12-21. The previous
+R4, `signoff run` on 2026-12-21 before the solver change below (`.ci/run` on a
+clean clone of commit 20ca2f9 printed the same figures). The previous
 revision's figures, with `qc_core` as a schematic carrying estimated wire loads
 and the coils tuned for it, are those of run R3 and stand beside them for
-comparison. `.ci/run` on a clean clone of commit 20ca2f9 (these sources, with
-the benches that skip their analyses once a trim ends at its range) printed
-the same figures in every run that gave one, and SIGNOFF OPEN for both
-configurations, in 61 minutes on 8 cores, which is over the 30 minutes that CI
-aims at (design notes, "Drawn core: sign-off run
-time"). The mismatch rows run 20 samples at typical, each with its own trim
-searches. "met" and "open" refer to the specification's limit or the project's
+comparison. `.ci/run` on a clean clone of commit 0c9cb78 (run R5, whose
+benches run their transients under KLU, start each operating point at gmin
+stepping and find the reference trim by successive approximation; design notes,
+"Drawn core: solver and search time") printed SIGNOFF OPEN for both
+configurations in 16.5 minutes on 8 cores, exit 0, and the same trim codes and
+figures as R4 in every run that gave one, the kick decay ratios at typical
+excepted (6.1e-08 and 1.6e-07 in R5). The mismatch rows run 20 samples at
+typical, each with its own trim searches. "met" and "open" refer to the specification's limit or the project's
 own row; an open row stands in `signoff/pending`. "no figure" means that the
 bench printed none because a cancellation trim ended at its range.
 
@@ -74,7 +76,7 @@ bench printed none because a cancellation trim ended at its range.
 | s22_mismatch (project row), 20 samples at tt | at most -7 dB | 9 of 20 print a figure, +0.09 to +1.25 dB |  |  | 20 of 20, -11.4 to -2.2 dB | open |
 | lone circulator antenna port S22 (no row) |  | -7.7 dB | -7.7 dB | no figure | -16.8 / -19.5 / -15.6 dB |  |
 | core_isolation (qc_core configuration), least in band, circulator alone | at least 18 dB | 28.8 dB | 27.8 dB | no figure |  | open (fast) |
-| kick, decay ratio | at most 0.1 | 6.2e-08 | no figure | no figure | 2.1e-08 / 1.1e-06 / 3.6e-08 | open |
+| kick, decay ratio | at most 0.1 | 6.2e-08 (R5: 6.1e-08) | no figure | no figure | 2.1e-08 / 1.1e-06 / 3.6e-08 | open |
 | kick_large (project row) | at most 0.1 | 1.6e-07 | no figure | no figure | 3.5e-08 / 1.4e-07 / 7.0e-08 | open |
 | stability, least mu 1 to 60 GHz | at least 1 | -0.73 at 37 GHz | -0.92 at 35.5 GHz | no figure | 1.021 / 1.022 / 1.017 | open |
 | startup, settling after 95 % supply | at most 5 us | 1.49 us | 1.57 us | 1.43 us | 1.49 / 1.57 / 1.43 us | met |
