@@ -834,8 +834,10 @@ and a bench's trim searches make 30 to 50 of them. In a transient the default
 sparse solver spent more than half of the time factoring the matrix: 15 s for
 0.3 ns.
 
-Fix: the configurations set ``noopiter``, so an operating point starts at the
-same gmin stepping (1.0 s). The transient benches switch to KLU just before
+Fix: the amplifier's configuration sets ``noopiter``, so an operating point
+starts at the same gmin stepping (1.0 s). The core's own bench keeps the
+default: its lone circulator, fed by an ideal PTAT current, converges by the
+direct Newton iteration in 12 iterations. The transient benches switch to KLU just before
 their transient (4.8 s for the same 0.3 ns); their searches keep the default
 solver, because under KLU the dynamic gmin stepping took about 1,080 iterations
 for the same operating point. The spice3 gmin stepping (``gminsteps=10``) was
