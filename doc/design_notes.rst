@@ -837,27 +837,30 @@ sparse solver spent more than half of the time factoring the matrix: 15 s for
 Fix: the amplifier's configuration sets ``noopiter``, so an operating point
 starts at the same gmin stepping (1.0 s). The core's own bench keeps the
 default: its lone circulator, fed by an ideal PTAT current, converges by the
-direct Newton iteration in 12 iterations. The transient benches switch to KLU just before
-their transient (4.8 s for the same 0.3 ns); their searches keep the default
-solver, because under KLU the dynamic gmin stepping took about 1,080 iterations
-for the same operating point. The spice3 gmin stepping (``gminsteps=10``) was
-tried for both solvers and dropped: it failed at typical and 85 C with the
-trims at code 0, and on the lone circulator at 27 C. The noise bench keeps the
-default solver throughout (KLU breaks .noise). The reference trim is found by
-successive approximation from its top bit (a high bit raises the current),
-then the code below the target and the one above it are compared: six
-operating points in place of sixteen, with the same code wherever the current
-rises with the code.
+direct Newton iteration in 12 iterations. The transient benches switch to KLU
+just before their transient (4.8 s for the same 0.3 ns); their searches keep
+the default solver, because under KLU the dynamic gmin stepping took about
+1,080 iterations for the same operating point. The spice3 gmin stepping
+(``gminsteps=10``) was tried for both solvers and dropped: it failed at typical
+and 85 C with the trims at code 0, and on the lone circulator at 27 C. The
+noise bench keeps the default solver throughout (KLU breaks .noise). The
+reference trim is found by successive approximation from its top bit (a high
+bit raises the current), then the code below the target and the one above it
+are compared: six operating points in place of sixteen, with the same code
+wherever the current rises with the code.
 
 Each bench was rerun at typical with these changes (``signoff sim ... --corner
 tt``): every trim code and figure equals that of run R4 to the printed digits,
 except the kick decay ratios, 6.09e-8 and 1.605e-7 against 6.19e-8 and
 1.608e-7, both far below their limit of 0.1. The core's own run now goes beside
 the amplifier's in ``make test``. ``.ci/run`` on a clean clone of commit
-0c9cb78 (run R5) took 16.5 minutes on 8 cores against 61 before (the spec
-group 13 minutes, the planted faults 3), exited 0 with SIGNOFF OPEN for both
-configurations, and printed the same trim codes and figures as R4 in every
-run, the 40 mismatch samples included, the two kick ratios above excepted.
+0c9cb78 (run R5) took 16.5 minutes on 8 cores against 61 before (the spec group
+13 minutes, the planted faults 3), exited 0 with SIGNOFF OPEN for both
+configurations, and printed the same trim codes and figures as R4 in every run,
+the 40 mismatch samples included, the two kick ratios above excepted. A second
+clean-clone run, of commit b62bd89 (the core's configuration back on the
+default operating-point strategy), took 17 minutes and printed the same
+figures, core_isolation's in the seventh digit.
 
 Headroom post-processing on the extracted core
 ----------------------------------------------

@@ -55,10 +55,12 @@ stepping and find the reference trim by successive approximation; design notes,
 "Drawn core: solver and search time") printed SIGNOFF OPEN for both
 configurations in 16.5 minutes on 8 cores, exit 0, and the same trim codes and
 figures as R4 in every run that gave one, the kick decay ratios at typical
-excepted (6.1e-08 and 1.6e-07 in R5). The mismatch rows run 20 samples at
-typical, each with its own trim searches. "met" and "open" refer to the specification's limit or the project's
-own row; an open row stands in `signoff/pending`. "no figure" means that the
-bench printed none because a cancellation trim ended at its range.
+excepted (6.1e-08 and 1.6e-07 in R5). A second clean-clone run, of commit
+b62bd89, took 17 minutes and printed the same figures. The mismatch rows run
+20 samples at typical, each with its own trim searches. "met" and "open" refer
+to the specification's limit or the project's own row; an open row stands in
+`signoff/pending`. "no figure" means that the bench printed none because a
+cancellation trim ended at its range.
 
 | Row | Limit | Extracted core, R4: tt | slow | fast | Schematic, R3: tt / slow / fast | State |
 |---|---|---|---|---|---|---|
