@@ -41,7 +41,7 @@ def figures(vectors, devices):
     lower = {path: float(np.max(voltage(vectors, b) - voltage(vectors, c))) for path, c, b, e in devices
              if LOWER.search(path) or LOWER_EMITTER.search(e)}
     if not lower:
-        raise ValueError("no lower cascode device (xqlt, xqlb) in the netlist")
+        raise ValueError("no lower cascode device (xqlt, xqlb, or an emitter on lct, lcb) in the netlist")
     ratio, least = {}, {}
     for path, c, b, e in devices:
         if not FORWARD.search(path):
