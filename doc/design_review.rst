@@ -7,7 +7,8 @@ The first whole-amplifier cut was then measured and its misses traced (R1 to
 R7), and the plan revised for them was reviewed again (P1 to P5). Each finding
 is listed with the bench, row or test that now covers it and its state. The
 states of D1 to S3 are those after the first cut, and the states of R1 to P5
-those of the circuit closed over the corners. A state of "open" means the
+those of the circuit closed over the corners (transistors on the schematics,
+run R3); the section after the table gives them on the drawn core. A state of "open" means the
 covering row runs in CI and is listed in ``signoff/pending`` until it is met.
 
 .. list-table::
@@ -197,3 +198,31 @@ covering row runs in CI and is listed in ``signoff/pending`` until it is met.
      - minor
      - Six bits, with steps of about 2.4 fF.
      - ``isolation`` row isolation_mismatch at 20 samples. Met: no sample ends a search at a range end.
+
+State on the drawn core
+-----------------------
+
+Since the circulator core was drawn, every bench simulates its extracted
+netlist (capacitance only). The same benches and rows cover the findings; the
+states below are those of run R5 (``.ci/run`` on a clean clone of commit
+0c9cb78, transistors with the extracted core; the later run of b62bd89 printed
+the same figures). At slow and fast most whole-amplifier benches print no
+figure, because a cancellation trim ends at its range (design notes, "Drawn
+core: cancellation").
+
+- R1: open, noise figure 17.6 dB at typical, no figure at slow and fast.
+- R2: kick_large 1.6e-7 and compression_rise 2.2 dB at typical, cutoff 0.23;
+  no figure at slow and fast, so open there.
+- R3: open, no figure at slow 85 C; -12.8 dBm at typical.
+- R4: open, least S21 in band 2.3 dB at typical; the wiring capacitance of the
+  drawing costs the stage gains (design notes, "Drawn core: wiring capacitance
+  on the tuned nodes").
+- R5: reopened, 7 of the 20 mismatch samples end a trim at its range; the
+  other 13 give 29.5 to 31.7 dB of isolation. s11_mismatch and s22_mismatch
+  give a figure in 9 of 20 samples.
+- R6: reopened, least mu -0.73 at 37 GHz at typical and -0.92 at 35.5 GHz at
+  slow, no figure at fast; not analysed yet.
+- P1: power met, 113.8 mW at typical; saturation gives no figure at slow -20 C.
+- P3: open, S11 and S22 +0.7 dB at typical with 31.4 dB of isolation in band.
+- P4: open, 3.1 mV at typical, no figure at slow and fast.
+- P5: reopened with R5.
