@@ -213,7 +213,9 @@ core: cancellation").
 - R1: open, noise figure 17.6 dB at typical, no figure at slow and fast.
 - R2: kick_large 1.6e-7 and compression_rise 2.2 dB at typical, cutoff 0.23;
   no figure at slow and fast, so open there.
-- R3: open, no figure at slow 85 C; -12.8 dBm at typical.
+- R3: open, -12.8 dBm at typical. At slow 85 C the extracted transistor
+  amplifier fails -3 dBm, and the headroom bench prints no figure there because
+  the trims end at their range.
 - R4: open, least S21 in band 2.3 dB at typical; the wiring capacitance of the
   drawing costs the stage gains (design notes, "Drawn core: wiring capacitance
   on the tuned nodes").

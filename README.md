@@ -84,7 +84,7 @@ cancellation trim ended at its range.
 | startup, settling after 95 % supply | at most 5 us | 1.49 us | 1.57 us | 1.43 us | 1.49 / 1.57 / 1.43 us | met |
 | nf_forward, 29.5 GHz | at most 9 dB | 17.6 dB | no figure | no figure | 15.8 / 17.3 / 15.0 dB | open |
 | nf_reverse, 29.5 GHz | at most 9 dB | 17.6 dB | no figure | no figure | 15.8 / 17.3 / 15.0 dB | open |
-| op1db_transistors (project row), output 1-dB point | at least -3 dBm at slow 85 C | -12.8 dBm | no figure |  | -5.5 / -4.9 dBm | open |
+| op1db_transistors (project row), output 1-dB point | at least -3 dBm at slow 85 C | -12.8 dBm | fails (no figure printed, the trims end at their range) |  | -5.5 / -4.9 dBm | open |
 | harmonic_port3 (project row), 59 GHz at port 3 | at most 1.5 mV | 3.1 mV | no figure | no figure | 3.10 / 3.42 / 3.24 mV | open |
 | compression_rise (project row), 3 dB past the 1-dB drive | at least 0 dB | 2.2 dB | no figure | no figure | 1.91 / 2.06 / 1.89 dB | open |
 | cutoff (project row), least collector current over its mean | at least 0.05 | 0.23 | no figure | no figure | 0.23 / 0.41 / 0.22 | open |
@@ -92,7 +92,7 @@ cancellation trim ended at its range.
 | saturation, Gm2 lower devices | at most 0.4 V at slow -20 C |  | no figure |  | 0.361 V | open |
 | supply_power, idle | at most 120 mW | 113.8 mW |  |  | 111.1 mW | met |
 | ring_gain | at most -6 dB | | | | model, not built | open |
-| op1db | at least -3 dBm at slow | | | | model, not built | open |
+| op1db | at least -3 dBm at slow | | the transistor amplifier fails the row at 85 C | | model, not built | open |
 | model_agreement | at most 1.0 dB | | | | model, not built | open |
 
 The drawn core carries 36 to 390 fF of wiring on each radio-frequency node
