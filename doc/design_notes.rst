@@ -871,3 +871,22 @@ stopped with an error at typical in run R4. A lower device is now also known by
 its emitter's coil net (lct or lcb), with a test on a numbered device, and the
 bench says "headroom: no figures" when it skips its search, so that the
 post-processing reads no missing file.
+
+Latch-up reach of the output tail device
+----------------------------------------
+
+The output pair's tail device (Mt, 93 fingers, 82 um of N+ active) had its
+substrate tie on its left end only, so about 46 um in the middle of its active
+area lay more than 20 um from any substrate tie, against the kit's latch-up
+rule LU.b, which bounds the distance from any part of N+ active outside the
+n-well. The kit's KLayout deck as the sign-off runs it passed the core, because
+it flags an active area only when no part of it comes within reach. The tail
+now has a substrate strip along its grounded sources, in the channel margin
+below its row, tied to each source stub on via1. Measured part by part on the
+drawn core (a KLayout script run outside the project, with the deck's 20 um
+sizing), every part of N+ active outside the n-well is now within 20 um of a
+substrate tie. The strip moves no row: of the extracted capacitances only those
+of the gate net gt (+1.6 fF), the tail node tx (+0.4 fF) and the bias net br3
+(+0.1 aF) changed, and function_tt (signoff sim at typical) and the core's
+isolation (signoff run of its configuration) printed the same figures as
+before, 9.320 dB and 28.8 dB.

@@ -48,6 +48,9 @@ for name, side in [
 # substrate and well ties, as long as the finger beside them; the n tie is drawn without its buried layer
 for length in (1, 1.56, 3.12, 6.24, 12.48, 24.96, 49.92, 10, 5):
     devices["ptap_" + f"{length:g}".replace(".", "p")] = ("ptap1", {"w": "1u", "l": f"{length}u"})
+# substrate strips along x, as long as a wide n device (qc_core.tcl, proc mos)
+for length in (82.14,):
+    devices["ptapx_" + f"{length:g}".replace(".", "p")] = ("ptap1", {"w": f"{length}u", "l": "1u"})
 for length in (8, 9.8, 10, 11.8):
     devices["ntap_" + f"{length:g}".replace(".", "p")] = ("ntap1", {"w": "1u", "l": f"{length}u"})
 

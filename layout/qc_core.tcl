@@ -334,6 +334,17 @@ proc mos {type cell name wf l ng d g s {flip 0}} {
             stub gnd down [expr {$xt + 0.08}] [expr {$xt + 0.92}] 0.11
         }
     }
+    # an n device longer than the latch-up reach (any N+ within 20 um of a substrate tie) also gets a
+    # substrate strip along its grounded sources, in the channel margin below the row where no metal1
+    # runs; each source stub takes it to gnd on via1
+    if {$type eq "n" && $right - $x > 20} {
+        if {$flip || $s ne "gnd"} { puts stderr "error: $name needs a substrate strip on grounded sources" }
+        place ptapx_[string map {. p} [format %g [expr {$right - $x}]]] ${name}_strip $x -1.6
+        for {set k 0} {$k <= $ng} {incr k 2} {
+            set xs [expr {$x + 0.07 + $k * $p}]
+            rect via1 [expr {$xs - 0.12}] -1.45 [expr {$xs + 0.28}] -0.75
+        }
+    }
     set gap 1.0
     if {$type eq "p"} {
         set right [expr {max($right + 0.31, [lindex $ties end] + 1.24)}]

@@ -174,7 +174,11 @@ The core is 572 um by 1514 um, 0.87 mm^2 (`qc_core.area_um2` = 866,530 um^2 in
 run R4). It is clean in the kit's KLayout DRC and matches its schematic in LVS
 under `signoff run signoff/qc_core.toml`, which also runs the lone circulator's
 isolation on the extracted core and the planted layout fault (the dummy pad
-replica left out, caught by LVS). The extraction is capacitance only; the
+replica left out, caught by LVS). Every part of its N+ active outside the
+n-well lies within 20 um of a substrate tie, as the latch-up rule LU.b asks; the
+kit's deck checks that per active area, so it was measured part by part by a
+KLayout script run outside the project (design notes, "Latch-up reach of the
+output tail device"). The extraction is capacitance only; the
 benches of `signoff/pierelay.toml` simulate it with each MOS device's fingers
 merged back into one instance (`layout/merge_fingers.py`). The design notes
 ("Drawn core") give the extracted capacitance of each radio-frequency node and
