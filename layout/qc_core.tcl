@@ -305,6 +305,14 @@ proc mos {type cell name wf l ng d g s {flip 0}} {
     rect metal1 [expr {$x - 1.4}] [expr {$wf + 0.13}] [expr {$x - 0.4}] [expr {$wf + 0.53}]
     rect via1 [expr {$x - 1.4}] [expr {$wf + 0.13}] [expr {$x - 1.0}] [expr {$wf + 0.53}]
     stub $g up [expr {$x - 1.4}] [expr {$x - 1.0}] [expr {$wf + 0.13}]
+    # an n device longer than the latch-up reach (any N+ within 20 um of a substrate tie) also gets a
+    # substrate strip along its grounded sources, in the channel margin below the row where no metal1
+    # runs; each source stub takes it to gnd on via1
+    set strip [expr {$type eq "n" && $right - $x > 20}]
+    if {$strip} {
+        if {$flip || $s ne "gnd"} { puts stderr "error: $name needs a substrate strip on grounded sources" }
+        place ptapx_[string map {. p} [format %g [expr {$right - $x}]]] ${name}_strip $x -1.6
+    }
     for {set k 0} {$k <= $ng} {incr k} {
         set xs [expr {$x + 0.07 + $k * $p}]
         set x1 [expr {$xs - 0.12}]
@@ -318,6 +326,7 @@ proc mos {type cell name wf l ng d g s {flip 0}} {
             rect metal1 $x1 0 $x2 0.45
             rect via1 $x1 0 $x2 0.45
             stub $net down $x1 $x2 0
+            if {$strip} { rect via1 $x1 -1.45 $x2 -0.75 }
         }
     }
     set tie [string map {. p} [format %g $wf]]
@@ -332,17 +341,6 @@ proc mos {type cell name wf l ng d g s {flip 0}} {
             place ptap_$tie ${name}_tie $xt 0
             rect via1 [expr {$xt + 0.08}] 0.11 [expr {$xt + 0.92}] 0.6
             stub gnd down [expr {$xt + 0.08}] [expr {$xt + 0.92}] 0.11
-        }
-    }
-    # an n device longer than the latch-up reach (any N+ within 20 um of a substrate tie) also gets a
-    # substrate strip along its grounded sources, in the channel margin below the row where no metal1
-    # runs; each source stub takes it to gnd on via1
-    if {$type eq "n" && $right - $x > 20} {
-        if {$flip || $s ne "gnd"} { puts stderr "error: $name needs a substrate strip on grounded sources" }
-        place ptapx_[string map {. p} [format %g [expr {$right - $x}]]] ${name}_strip $x -1.6
-        for {set k 0} {$k <= $ng} {incr k 2} {
-            set xs [expr {$x + 0.07 + $k * $p}]
-            rect via1 [expr {$xs - 0.12}] -1.45 [expr {$xs + 0.28}] -0.75
         }
     }
     set gap 1.0
